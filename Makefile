@@ -1,0 +1,44 @@
+PYTHON ?= python3
+CONFIG := signoff/kirbeta.toml
+STAMP := build/.setup
+
+.PHONY: all setup rtl gmid loopfit demo test signoff clean
+
+all: rtl
+
+# SET-UP
+setup: $(STAMP)
+
+$(STAMP): pyproject.toml
+	mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	touch $@
+
+# RTL
+rtl: build/rtl/kb_ctrl.vvp
+
+build/rtl/kb_ctrl.vvp: rtl/kb_ctrl.sv rtl/kb_ctrl_cosim.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# DESIGN TABLES
+gmid: setup
+	$(PYTHON) tools/gmid.py
+
+loopfit: setup rtl
+	$(PYTHON) tools/loopfit.py
+
+# THREE DC INPUTS AT TT ON TRANSISTORS
+demo: setup rtl
+	signoff sim $(CONFIG) dc --corner tt
+	grep -E '^(word|beta|error_lsb)' build/signoff/kirbeta.sim.dc/spec/dc/tt/run.log
+
+# TESTS
+test: setup rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup rtl
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

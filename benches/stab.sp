@@ -1,0 +1,91 @@
+* kirbeta common-mode loop stability testbench
+
+* SUPPLY AND BIAS
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 1u
+Rbias vdd ibias 10meg
+Vpreset preset 0 {vdd}
+Xbias vdd 0 ibias preset vcs vt vtout vb1 kb_bias
+
+* DUT
+* The loop opens between the amplifier output vcs and the current-source gates vcg. The
+* inductor closes it at DC; vcs keeps its own load through a copy of the two gates.
+Xbuf vdd 0 ip in op on vt vcs vcg ibias kb_buf
+Lbreak vcs vcg 1g
+Cinject vcg inject 1
+Vinject inject 0 dc 0 ac 1
+XMgp vdd vcs vdd vdd sg13_lv_pmos w=15u l=2u ng=3 as=1.7p ad=1.7p ps=14.04u pd=14.04u
+XMgn vdd vcs vdd vdd sg13_lv_pmos w=15u l=2u ng=3 as=1.7p ad=1.7p ps=14.04u pd=14.04u
+
+* LOAD AS IN PHI1
+XCsp op 0 cap_cmim w=8.11u l=8.11u m=5
+XCsn on 0 cap_cmim w=8.11u l=8.11u m=5
+XCfp op 0 cap_cmim w=8.11u l=8.11u m=8
+XCfn on 0 cap_cmim w=8.11u l=8.11u m=8
+Xcmp vdd 0 op on vtout vtout 0 d db kb_cmp
+Xmux vdd 0 vrefp vrefn d db vmp vmn kb_refmux
+Vrefp vrefp 0 1.0
+Vrefn vrefn 0 0.68
+
+* INPUT AT THE SERVO'S COMMON MODE
+Ecm cm 0 xbias.vicm1 0 1
+Rp cm ip 1k
+Rn cm in 1k
+
+* LEVEL SERVO
+* A second copy runs with the servo on and the common-mode loop closed. The loop opens at vb1;
+* the capacitor network between vb1 and node i is replaced by its averaged model:
+*   icm(n+1) = a*icm(n) + (1 - a)*(Cs*(Vt - Vb1) + Cf*(2*Vt - VMcm))/(Cs + Cf),  a = (Ch + Cp)/(Ch + Cp + Cs + Cf)
+* a = 0.29 per 800 ns cycle is a 0.65 us time constant, and the result reaches node i half a
+* cycle late.
+Vrun run 0 0
+Xbias2 vdd 0 ibias2 run vcs2 vt2 vtout2 vb12 kb_bias
+Ibias2 vdd ibias2 1u
+Rbias2 vdd ibias2 10meg
+Xbuf2 vdd 0 ip2 in2 op2 on2 vt2 vcs2 vcs2 ibias2 kb_buf
+XCvb1 vb12 0 cap_cmim w=25.8u l=25.8u
+Lservo vb12 vb1model 1g
+Cservo vb1model injectservo 1
+Vservo injectservo 0 dc 0 ac 1
+Etarget target 0 vol='(0.5*(v(vt2) - v(vb1model)) + 0.8*(2*v(vt2) - 0.84))/1.3'
+Rcycle target slow 650k
+Ccycle slow 0 1p
+Ebuffer buffered 0 slow 0 1
+Tdelay buffered 0 late 0 z0=1k td=0.4u
+Rdelay late 0 1k
+Elate icm2 0 late 0 1
+Rp2 icm2 ip2 1k
+Rn2 icm2 in2 1k
+XCsp2 op2 0 cap_cmim w=8.11u l=8.11u m=5
+XCsn2 on2 0 cap_cmim w=8.11u l=8.11u m=5
+XCfp2 op2 0 cap_cmim w=8.11u l=8.11u m=8
+XCfn2 on2 0 cap_cmim w=8.11u l=8.11u m=8
+
+.control
+set num_threads=1
+ac dec 40 100 1g
+
+* COMMON-MODE FEEDBACK
+let loop = -v(vcs) / v(vcg)
+let mag = abs(loop)
+let phase = 180 / pi * cph(loop)
+meas ac cmfb_unity when mag=1 fall=1
+meas ac cmfb_phase find phase when mag=1 fall=1
+let cmfb_gain = mag[0]
+let cmfb_margin = 180 + cmfb_phase
+echo "common-mode feedback: dc gain $&cmfb_gain, unity at $&cmfb_unity Hz, margin $&cmfb_margin deg"
+
+* SERVO
+let loop = -v(vb12) / v(vb1model)
+let mag = abs(loop)
+let phase = 180 / pi * cph(loop)
+meas ac servo_unity when mag=1 fall=1
+meas ac servo_phase find phase when mag=1 fall=1
+let servo_gain = mag[0]
+let servo_margin = 180 + servo_phase
+echo "level servo: dc gain $&servo_gain, unity at $&servo_unity Hz, margin $&servo_margin deg"
+
+let pm_deg = min(cmfb_margin, servo_margin)
+echo "pm_deg = $&pm_deg"
+.endc
+.end

@@ -1,0 +1,53 @@
+* kirbeta start-up testbench
+
+* SUPPLY, REFERENCES AND BIAS
+* A 10 us supply ramp with the references and the bias current following it.
+Vsupply vdd 0 pwl(0 0 10u {vdd})
+Erefp refp 0 vdd 0 {1.0/vdd}
+Erefn refn 0 vdd 0 {0.68/vdd}
+Rrefp refp vrefp 1k
+Rrefn refn vrefn 1k
+Ibias vdd ibias 1u
+Rbias vdd ibias 10meg
+Rth vtout vth 1k
+Cth vth 0 100f
+
+* CLOCK AND CONTROL
+* Reset is held for 40 us with the inputs at 0 V: the loop stays parked in sample and the level
+* servo on its preset. Conversions then start with the inputs at the 0.25 V common mode.
+Vclock clocksrc 0 pulse(0 {vdd} 0.4u 1n 1n 399n 800n)
+Rclock clocksrc clk 100
+Vreset resetsrc 0 pwl(0 0 40u 0 40.001u {vdd})
+Rreset resetsrc rst_n 100
+Rtest 0 test_mode 100
+
+* INPUT
+Vinp inpsrc 0 pwl(0 0 40u 0 40.01u 0.25)
+Vinn innsrc 0 pwl(0 0 40u 0 40.01u 0.25)
+Rinp inpsrc vinp 1k
+Rinn innsrc vinn 1k
+
+* DUT
+Xdut vdd 0 vinp vinn vrefp vrefn vth vth ibias vtout clk rst_n test_mode
++ code23 code22 code21 code20 code19 code18 code17 code16
++ code15 code14 code13 code12 code11 code10 code9 code8
++ code7 code6 code5 code4 code3 code2 code1 code0
++ valid tdo tvalid kb_top
+
+.include ip/kb_top.sp
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save xdut.op xdut.on xdut.vb1 xdut.ip xdut.in
+tran 20n 61u 0 20n uic
+let ocm = (v(xdut.op) + v(xdut.on)) / 2
+let icm = (v(xdut.ip) + v(xdut.in)) / 2
+wrdata startup.dat ocm
+meas tran vb1_reset find v(xdut.vb1) at=39.9u
+meas tran ocm_reset find ocm at=39.9u
+meas tran icm_running find icm at=60.4u
+meas tran ocm_running find ocm at=60.4u
+.endc
+.end

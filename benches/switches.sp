@@ -1,0 +1,119 @@
+* kirbeta signal switch on-resistance testbench
+
+* SUPPLY AND PHASES
+* Every phase is a DC level here; each analysis below turns on one path of two switches.
+Vdd vdd 0 {vdd}
+.param step_in=1m step_i=0
+.param on_s=0 on_s2e=0 on_s2l=0 on_p1e=0 on_p1l=0 on_p2e=0 on_p2l=0
+Vsl s_l 0 {on_s*vdd}
+Vs2e s2_e 0 {on_s2e*vdd}
+Vs2l s2_l 0 {on_s2l*vdd}
+Vp1e p1_e 0 {on_p1e*vdd}
+Vp1l p1_l 0 {on_p1l*vdd}
+Vp2e p2_e 0 {on_p2e*vdd}
+Vp2l p2_l 0 {on_p2l*vdd}
+Bslb s_lb 0 v = {vdd} - v(s_l)
+Bs2eb s2_eb 0 v = {vdd} - v(s2_e)
+Bs2lb s2_lb 0 v = {vdd} - v(s2_l)
+Bp1eb p1_eb 0 v = {vdd} - v(p1_e)
+Bp1lb p1_lb 0 v = {vdd} - v(p1_l)
+Bp2eb p2_eb 0 v = {vdd} - v(p2_e)
+Bp2lb p2_lb 0 v = {vdd} - v(p2_l)
+
+* DUT
+* One end of each path sits 1 mV above the swept level, the other at it; node i is
+* the low end for the sample switch and the high end for the top-plate paths.
+Vlevel level 0 0.3
+Vstep high level 1m
+Vin vinp level {step_in}
+Vip ip level {step_i}
+Vop op level 0
+Vvm vmp high 0
+Vvinn vinn 0 0.25
+Vinn in 0 0.25
+Von on 0 0.7
+Vvmn vmn 0 0.84
+Vvb1 vb1 0 0.9
+Xsc vdd 0 vinp vinn ip in op on vb1 vmp vmn s_l s_lb s2_e s2_eb s2_l s2_lb
++ p1_e p1_eb p1_l p1_lb p2_e p2_eb p2_l p2_lb kb_sc
+
+* REFERENCE MUX
+Vd d 0 {vdd}
+Vdb db 0 0
+Vrp vrefp high 0
+Vrn vrefn 0 0.68
+Vmux muxp level 0
+Xmux vdd 0 vrefp vrefn d db muxp muxn kb_refmux
+
+.control
+set num_threads=1
+
+* SAMPLE SWITCH, NODE I LEVELS
+alterparam on_s = 1
+reset
+dc vlevel 0 0.43 0.01
+let r_sample = 1m / abs(i(vin))
+let worst = vecmax(r_sample)
+echo "sample switch: $&worst Ohm worst from 0 to 0.43 V"
+set r1 = "$&worst"
+alterparam on_s = 0
+alterparam step_in = 0
+alterparam step_i = 1m
+
+* CS TOP PATH: I SIDE TO 0.43 V, O SIDE FROM 0.52 V
+alterparam on_s2e = 1
+reset
+alterparam on_p1e = 1
+reset
+dc vlevel 0 1.0 0.01
+let i_path = abs(i(vip))
+let r_top_i = (v(ip) - v(xsc.cspt)) / i_path
+let r_top_o = (v(xsc.cspt) - v(op)) / i_path
+let worst_i = vecmax(r_top_i[0,43])
+let worst_o = vecmax(r_top_o[52,100])
+echo "Cs top to i: $&worst_i Ohm, Cs top to o: $&worst_o Ohm"
+set r2 = "$&worst_i"
+set r3 = "$&worst_o"
+alterparam on_s2e = 0
+
+* CF TOP PATH
+alterparam on_p2e = 1
+reset
+dc vlevel 0 1.0 0.01
+let i_path = abs(i(vip))
+let r_top_i = (v(ip) - v(xsc.cfpt)) / i_path
+let r_top_o = (v(xsc.cfpt) - v(op)) / i_path
+let worst_i = vecmax(r_top_i[0,43])
+let worst_o = vecmax(r_top_o[52,100])
+echo "Cf top to i: $&worst_i Ohm, Cf top to o: $&worst_o Ohm"
+set r4 = "$&worst_i"
+set r5 = "$&worst_o"
+alterparam on_p2e = 0
+alterparam on_p1e = 0
+
+* CF BOTTOM PATH: VM FROM 0.68 V, O FROM 0.52 V
+alterparam on_p1l = 1
+reset
+alterparam on_p2l = 1
+reset
+dc vlevel 0 1.0 0.01
+let i_path = abs(i(vvm))
+let r_bottom_vm = (v(vmp) - v(xsc.cfpb)) / i_path
+let r_bottom_o = (v(xsc.cfpb) - v(op)) / i_path
+let worst_vm = vecmax(r_bottom_vm[68,100])
+let worst_o = vecmax(r_bottom_o[52,100])
+echo "Cf bottom to VM: $&worst_vm Ohm, Cf bottom to o: $&worst_o Ohm"
+set r6 = "$&worst_vm"
+set r7 = "$&worst_o"
+
+* REFERENCE MUX FROM 0.68 V
+let r_mux = 1m / abs(i(vrp))
+let worst_mux = vecmax(r_mux[68,100])
+echo "reference mux: $&worst_mux Ohm"
+set r8 = "$&worst_mux"
+let ron = max(max(max($r1, $r2), max($r3, $r4)), max(max($r5, $r6), max($r7, $r8)))
+
+let ron_kohm = ron / 1k
+echo "ron_kohm = $&ron_kohm"
+.endc
+.end

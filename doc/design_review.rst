@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before design work started, and a second review of the plan added three
+cases (C1 to C3). Each finding is kept below with its failing case, its severity, the fix, and the
+testbench or run that covers it. Where the cover comes in a later release, the row says so and the
+item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Strobing on the phi1 edge that connects Cs and Cf to o flips decisions near the threshold and
+       throws the residue out of range (18 to 121 LSB).
+     - breaks function
+     - ``kb_clkgen`` raises the strobe in the gap after the phi2 or sample switches open; phi1
+       closes at least three comparator decision times later.
+     - ``clkgen`` bench (gap and strobe delay), ``conv`` at tt.
+   * - R2
+     - phi1 settling had no budget: 15 uS into 1.35 pF leaves over 1% of each step.
+     - breaks dc_error
+     - Follower gm of 60 uS at tt (floor 30 uS at every corner).
+     - ``bufsettle`` prints ``phi1_error_mv``.
+   * - R3
+     - phi2 was budgeted as a small step; the follower must source up to 0.3 pC.
+     - breaks buffer_settling
+     - 3 uA a follower; ``bufsettle`` drives kb_sc through the real switch sequence with the
+       comparator and reference mux in the loop.
+     - ``bufsettle`` ``error_mv``.
+   * - R4
+     - Follower offset is not removed by a one-point calibration (5 to 16 LSB on a real die).
+     - blocks silicon
+     - The +x/-x tester procedure (``estimate_with_offset``) returns beta and an offset.
+     - ``tests/test_estimate.py`` on the model; the mismatch run of ``dc`` with both procedures
+       comes with release 2.
+   * - R5
+     - Mid-range known inputs give two roots or amplify noise.
+     - breaks beta
+     - Known input +0.27 V, bracket 1.25 to 1.95, a single root required (see C1 for the
+       bit-order check).
+     - ``tests/test_estimate.py``; ``dc`` and ``conv`` at tt.
+   * - R6
+     - The K model's budget did not close: MIM moves against the junction and wire capacitance,
+       and switch injection of 0.4 to 0.9% a cycle adds 0.8 to 1.7 LSB.
+     - breaks dc_error at corners
+     - The loop model carries the moving top-plate parasitic, the o-side switch injection and the
+       sampling gain, fitted once at tt by ``tools/loopfit.py``. The top-plate switches open first
+       (see ``doc/failures.md``). The corners come with release 2.
+     - ``dc`` and ``conv`` at tt; corners in release 2.
+   * - R7
+     - A replica alone cannot set Vb1; the CMFB would swing the follower current.
+     - breaks buffer_settling at corners
+     - PMOS pass device under a slow servo (30 kHz crossover) that returns the CMFB to nominal
+       current; Cs's plate switches close on one edge.
+     - ``stab`` (servo margin through an averaged model of the capacitor network).
+   * - R8
+     - Short transmission gates have a dead band at 1.08 V and 0 C.
+     - breaks headroom_switch
+     - Switches on i and o are 0.3 to 0.5 um long; node i switches are NMOS only.
+     - ``switches`` includes o = 0.54 V and i = 0.43 V.
+   * - R9
+     - The sampled noise is kT/Ch, not kT/(Ch + Cs).
+     - degrades margin
+     - Noise budget restated; ratios kept.
+     - The model bench (release 3).
+   * - R10
+     - Power was planned at 9 uW.
+     - degrades margin
+     - Planned 15 uW; clock enables on the code register.
+     - ``power`` prints ``analog_uw``; ``total_uw`` comes with the controller in transistors
+       (release 3).
+   * - R11
+     - Running the controller as transistors inside the macro's transient takes 15 to 23 min.
+     - degrades CI margin
+     - The power bench keeps d_cosim in the macro and runs the controller netlist apart.
+     - Release 3.
+   * - R12
+     - The VM range and the threshold tolerance were misstated.
+     - minor
+     - Corrected in the plan.
+     - ``bufgain`` and ``switches`` ranges.
+   * - C1
+     - The estimator rejected good dies: a valid +0.27 V stream can have a reversed stream with a
+       root in the bracket (111011001100101101010111 at beta 1.72).
+     - breaks calibration yield
+     - Reverse-root rejection dropped. Bit order is checked instead by b1 to b3 being 1 in every
+       known-input stream; one stream cannot catch a reversal, several can.
+     - ``tests/test_estimate.py`` (reversed set rejected, single reversed stream documented).
+   * - C2
+     - With the phases stopped the Vb1 servo runs open-loop and drives Vb1 to a rail; the first
+       conversions after reset can be wrong while ``valid`` already pulses.
+     - breaks function after reset
+     - Reset parks the loop in sample, ``preset`` holds the servo at the unit diode's gate, and
+       ``valid`` and ``tvalid`` stay low for the first two conversions.
+     - ``startup`` holds reset for 40 us with the inputs at 0 V; ``tests/rtl`` checks the guard.
+   * - C3
+     - The thresholds had to be driven at Vt, which no port provided.
+     - breaks product use
+     - New output ``vtout``, a second replica follower; benches drive ``vthp`` and ``vthn``
+       from it through 1 kOhm.
+     - Every testbench of the whole converter.

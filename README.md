@@ -1,0 +1,90 @@
+# kirbeta
+
+kirbeta is a 10-bit housekeeping ADC macro for the diagnostics channel of an optical transceiver, on
+IHP SG13G2 with the 1.2 V sg13_lv devices. It digitises laser-bias, receive-power and
+temperature-sense voltages at 50 kS/s for about 15 uW. The converter is a fully differential
+beta-expansion encoder built around one unity-gain buffer: a switched-capacitor loop with a designed
+radix of 1.8 turns each sample into 24 decisions, and the die's own radix is estimated from the bits
+of one conversion of a known input. The buffer gain and the comparator threshold therefore need not
+be accurate.
+
+```
+            vinp/vinn                      vrefp/vrefn
+               |                               |
+        +------v------+   i    +--------+  o   |   +-----------+
+        | kb_sc       |------->| kb_buf |------+-->| kb_cmp    |--+ d
+        | Ch Cs Cf    |<-------| PMOS   |      |   | StrongARM |  |
+        | switches    |   o    | follow.|      |   +-----^-----+  |
+        +--^------^---+        +---^----+      |         |vthp/n  |
+           |      | vm             | vcs  +----v-----+   |        |
+           |      +----------------|------| kb_refmux|<--|--------+
+           | phases          +-----+--+   +----------+   |        |
+        +--+---------+       | kb_bias|--vtout-----------+        |
+        | kb_clkgen  |       | mirror |  vb1 servo, preset        |
+        +--^---------+       +---^----+                           |
+           | ph_s ph_1 ph_2 stb_en preset                         |
+        +--+---------------------------------------------------+  |
+        | kb_ctrl (SystemVerilog; d_cosim in simulation)        |<-+
+        +--------------------------------------------------------+
+           clk rst_n test_mode        code[23:0] valid tdo tvalid
+```
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| vinp, vinn | input | differential input, 0.6 V peak-to-peak full scale, 0.25 V common mode |
+| vrefp, vrefn | input | references, 1.00 and 0.68 V |
+| vthp, vthn | input | comparator threshold; tie both to vtout |
+| vtout | output | replica of the buffer's output common mode (Vt) for the thresholds |
+| ibias | input | 1 uA bias current into the macro |
+| clk | input | 1.25 MHz conversion clock, 25 cycles a conversion |
+| rst_n | input | active-low reset; the loop waits in sample with the level servo preset |
+| test_mode | input | streams each finished conversion on tdo |
+| code[23:0] | output | decisions of the last conversion, b1 in code[23] |
+| valid | output | one clock high when code updates; held low for the first two conversions after reset |
+| tdo, tvalid | output | test stream, b1 first, 24 clocks framed by tvalid |
+
+## Results
+
+Every figure below comes from the testbench named in its row, run by `signoff sim` at the corner
+given, on the schematic (no block is drawn yet). `signoff/pending` lists every row that is not met
+or not built.
+
+RESULTS_TABLE
+
+## Use
+
+Two commands do the whole set-up on a fresh machine (Python packages are installed by pip; the
+tools and the kit are those of the machine image):
+
+    make demo    # converts three DC inputs at tt on transistors, prints the bits, beta and decoded values
+    make test    # unit tests of the estimator, decoder and measurements, and the controller's tests
+
+`make demo` runs the `dc` testbench, about 25 minutes on one core.
+
+The project needs `signoff`, the sign-off tool installed on the machine: `signoff run
+signoff/kirbeta.toml` runs every testbench at typical, slow and fast corners and holds each figure
+to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
+failure is on the pending list. `.ci/run` builds everything, runs the tests, runs `signoff run` on
+each configuration and prints `signoff/pending`.
+
+Other targets: `make gmid` writes gm/ID tables to `build/gmid/`, and `make loopfit` fits the
+decoder's loop constants from a transistor run at tt.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `ip/` | one SPICE subcircuit a block, and `kb_top.sp` with the macro's ports |
+| `rtl/` | the controller and its d_cosim wrapper |
+| `benches/` | ngspice testbenches, one a figure group |
+| `kirbeta/` | loop equations, estimator, decoder and measurements (Python) |
+| `tools/` | gm/ID tables and the loop fit |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest suite, Icarus testbench, test inputs and planted faults |
+| `doc/` | design notes, design review and design failures |
+
+The technique follows F. Kawaguchi and Y. Horio, "An Implementation Technique of a beta-A/D Converter
+with a Unity-Gain Buffer", sections 3 and 4.
