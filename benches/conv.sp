@@ -46,13 +46,18 @@ let half = v(vdd)[length(v(vdd)) - 1] / 2
 set one = 1
 set zero = 0
 echo "kb_vr 0.32" > words.txt
+* Loop constants of the schematic from make loopfit at tt (A 0.9807, beta 1.7253).
+echo "kb_loop cs_par 38.45e-15" >> words.txt
+echo "kb_loop inject 13.24e-15" >> words.txt
+echo "kb_loop g_in 1.0017" >> words.txt
 
 * STREAMED KNOWN INPUT
-* Conversion 3 leaves on tdo during conversion 4, b1 in its cycle 1, framed by tvalid.
+* Conversion 3 leaves on tdo during conversion 4, b1 in its cycle 1, framed by tvalid; each bit
+* is read halfway through its cycle.
 set word = ""
 set broken = 0
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
-  let t = 61.2u + $k * 0.8u
+  let t = 61.6u + $k * 0.8u
   let frame = -1
   let level = -1
   meas tran frame find v(tvalid) at=$&t

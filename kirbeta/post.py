@@ -10,6 +10,7 @@ from kirbeta.loop import DESIGN, FRAME_BITS, LSB, decode, parse_bits
 WORDS_FILE = "words.txt"
 KNOWN_NAME = "known"
 CAP_NAMES = ("ch", "cs", "cf", "cp", "cs_par", "inject")
+LOOP_NAMES = CAP_NAMES + ("g_in",)
 NAME_PATTERN = re.compile(r"[A-Za-z0-9_]+")
 
 
@@ -47,7 +48,10 @@ def _number(text, line_number, line):
 
 
 def read_words(path):
-    """Parse a words.txt; every line that is not blank must be a kb_word, kb_vr or kb_cap line."""
+    """Parse a words.txt; every line that is not blank must be a kb_word, kb_vr, kb_cap or kb_loop line.
+
+    kb_cap sets a capacitor of the loop model, kb_loop any of its constants (capacitors and g_in).
+    """
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path} not found")
@@ -77,12 +81,13 @@ def read_words(path):
                 raise ValueError(f"line {line_number}: kb_vr given twice")
             result.vr = _number(fields[1], line_number, line)
 
-        elif key == "kb_cap" and len(fields) == 3:
+        elif key in ("kb_cap", "kb_loop") and len(fields) == 3:
             name = fields[1]
-            if name not in CAP_NAMES:
-                raise ValueError(f"line {line_number}: unknown capacitor {name!r}, expected one of {CAP_NAMES}")
+            allowed = CAP_NAMES if key == "kb_cap" else LOOP_NAMES
+            if name not in allowed:
+                raise ValueError(f"line {line_number}: unknown loop constant {name!r}, expected one of {allowed}")
             if name in result.caps:
-                raise ValueError(f"line {line_number}: capacitor {name!r} given twice")
+                raise ValueError(f"line {line_number}: loop constant {name!r} given twice")
             result.caps[name] = _number(fields[2], line_number, line)
 
         else:

@@ -128,7 +128,7 @@ def test_evaluate_in_process(tmp_path, run):
     ("words_short_word.txt", "23 bits"),
     ("words_no_known.txt", "no word named 'known'"),
     ("words_known_only.txt", "no word to decode"),
-    ("words_bad_cap.txt", "unknown capacitor"),
+    ("words_bad_cap.txt", "unknown loop constant"),
 ])
 def test_bad_words_fail(tmp_path, run, case, message):
     result = run(case_folder(tmp_path, case))
@@ -193,3 +193,25 @@ def test_process_garbled_fails(tmp_path):
 def test_process_unset_folder_fails():
     result = run_process(None)
     assert result.returncode != 0 and "SIGNOFF_DIR" in result.stderr
+
+
+def test_loop_constants_are_used(tmp_path, run):
+    die = replace(DESIGN, cs_par=38e-15, inject=13e-15, g_in=1.002)
+    inputs = [("known", 0.27), ("low", -0.25), ("plus", 0.1), ("high", 0.25)]
+    extra = ["kb_loop cs_par 38e-15", "kb_loop inject 13e-15", "kb_loop g_in 1.002"]
+
+    write_words(tmp_path, die, 0.98, inputs, extra)
+    matched = figures(run(tmp_path).stdout)
+    assert matched["error_lsb"] < 0.05
+
+    # the same words decoded without the injection and the gain
+    write_words(tmp_path, die, 0.98, inputs, extra[:1])
+    without = figures(run(tmp_path).stdout)
+    assert without["error_lsb"] > 0.2
+
+
+def test_unknown_loop_constant_fails(tmp_path, run):
+    write_words(tmp_path, DESIGN, 0.98, [("known", 0.27), ("low", -0.25)], ["kb_loop gain 1.0"])
+    result = run(tmp_path)
+    assert result.returncode != 0 and "unknown loop constant" in result.stderr
+    assert "error_lsb" not in result.stdout

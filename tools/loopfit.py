@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""Fit the loop's effective capacitances from a transistor-level run of the converter at tt.
-
-The decoder needs the moving top-plate parasitic cs_par, the o-side switch injection inject and the
-sampling gain g_in. They are taken from one schematic run of kb_top at the typical corner: node i is
-read while it holds X(n) in phi1, o at the end of phi1, and the decision from the latch; A, beta and
-Cf*Vr/D then follow by least squares, and the capacitances from P and D.
-"""
 import os
 import shutil
 import subprocess
@@ -109,6 +102,10 @@ def simulate():
 
 
 def fit(data, model=DESIGN):
+    """A, beta and Cf*Vr/D by least squares from the held and driven levels, then cs_par and inject.
+
+    Node i is read while it holds X(n) in phi1, o at the end of phi1 and the decision from the latch.
+    """
     time = data.scale
     ip, inn, op, on, decision = data.vectors
     level = decision.max() / 2

@@ -53,3 +53,12 @@ buffer's differential gain is the mean of the two sides, and it stays at 0.878 o
 corner, above the 0.85 row. A sweep of one side alone would show it, but moves the common mode of i
 by 90 mV, which this loop never does, and then reads 0.84 on the good design as well. The fault stays
 in as a listed miss.
+
+## Analog power over the row
+
+The `power` testbench read 20.8 uW at tt for the analog macro alone (17.4 uA from 1.2 V, schematic),
+against 20 uW for the whole macro with its controller. By hand estimate (the branch currents were
+not measured one by one), besides the 6.5 uA of the buffer, the Vb1 driver takes about 3 uA (a 2 uA diode load plus the 1.1 uA that the Cs bottom plates draw on
+average), the two replica followers and the unit diode 1 uA each, the clock generator about 1.6 uA
+and the bias input 1 uA. Not fixed in this release: the first cuts are a lighter Vb1 load and one
+replica for both Vt outputs. The row stays open.
