@@ -2,7 +2,7 @@
 
 kirbeta is a 10-bit housekeeping ADC macro for the diagnostics channel of an optical transceiver, on
 IHP SG13G2 with the 1.2 V sg13_lv devices. It digitises laser-bias, receive-power and
-temperature-sense voltages at 50 kS/s for about 15 uW. The converter is a fully differential
+temperature-sense voltages at 50 kS/s. The converter is a fully differential
 beta-expansion encoder built around one unity-gain buffer: a switched-capacitor loop with a designed
 radix of 1.8 turns each sample into 24 decisions, and the die's own radix is estimated from the bits
 of one conversion of a known input. The buffer gain and the comparator threshold therefore need not
@@ -48,11 +48,35 @@ be accurate.
 
 ## Results
 
-Every figure below comes from the testbench named in its row, run by `signoff sim` at the corner
-given, on the schematic (no block is drawn yet). `signoff/pending` lists every row that is not met
-or not built.
+Every figure below comes from the testbench named in its row, in one `signoff run` of this
+configuration (the run that `.ci/run` makes), on the schematic. `signoff/pending` lists every row
+that is not met or not built.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ff_hot | testbench | status |
+|---|---|---|---|---|---|---|
+| function_tt | at most 2 LSB | 1.05 | | | conv | met |
+| function | at most 2 LSB | 1.05 | 70.0 | 2.59 | conv | open at ss_cold and ff_hot |
+| dc_error | at most 2 LSB | 0.38 | 49.6 | 4.12 | dc | open at ss_cold and ff_hot |
+| beta | 1.40 to 1.80 | 1.732 | 1.935 | 1.690 | dc | open at ss_cold |
+| buffer_gain | at least 0.85 V/V | 0.982 | 0.962 | 0.975 | bufgain | met |
+| buffer_settling | at most 0.3 mV | 0.145 | 0.063 | 12.96 | bufsettle | open at ff_hot |
+| headroom_buffer | at least 50 mV | 212 | -16.5 | 130 | bufgain | open at ss_cold |
+| headroom_switch | at most 10 kOhm | 3.45 | 7.28 | 3.06 | switches | met |
+| comparator_offset | 3 sigma at most 25 mV | 13.7 (30 samples) | | | cmp | met |
+| stability | at least 60 deg | 66.4 | no servo crossover | 65.4 | stab | open at ss_cold |
+| startup | at most 10 us | 0 | 0 | 0 | startup | met |
+| power | at most 20 uW | analog alone 20.8 | | | power | open: no total_uw yet |
+| sndr, model_beta | | | | | model | not built |
+| logic and flow rows | | | | | ctrl, flow | not built |
+
+All figures are from the schematic: no block is drawn or extracted yet. The comparator's offset is
+the mean plus three sigma of 30 fixed-seed mismatch samples at tt (mean 1.6 mV, sigma 4.0 mV). The stability figure is the
+least margin of the common-mode feedback (75 deg at tt) and of the level servo (66 deg at tt), the
+servo through an averaged model of the capacitor network. The DC and conversion errors are decoded
+with the loop constants fitted at tt (see `doc/design.md`). At ss_cold the loop leaves its range
+from the first decisions (the known input gives eight ones in a row); at ff_hot the tt constants
+leave 2.6 to 4.1 LSB. Both corners are the next release's work, with the findings in
+`doc/failures.md`.
 
 ## Use
 
@@ -62,7 +86,7 @@ tools and the kit are those of the machine image):
     make demo    # converts three DC inputs at tt on transistors, prints the bits, beta and decoded values
     make test    # unit tests of the estimator, decoder and measurements, and the controller's tests
 
-`make demo` runs the `dc` testbench, about 25 minutes on one core.
+`make demo` runs the `dc` testbench, about 45 minutes on one core.
 
 The project needs `signoff`, the sign-off tool installed on the machine: `signoff run
 signoff/kirbeta.toml` runs every testbench at typical, slow and fast corners and holds each figure

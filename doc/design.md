@@ -47,4 +47,22 @@ tied to the unit diode's gate, so Vb1 waits at the level that nominal current gi
 
 ## Levels at tt
 
-LEVEL_TABLE
+From schematic simulation at tt, 1.2 V, 27 C. Node levels are read from the `make loopfit` run over
+five conversions (held values in phi1, settled values at the ends of phi1 and phi2); the margins come
+from the testbenches named.
+
+| item | level | source |
+|---|---|---|
+| node i, held | 0.115 to 0.416 V | loopfit run |
+| node i, common mode | 0.286 V (replica target 0.28 V) | loopfit run |
+| node o, settled | 0.535 to 0.801 V | loopfit run |
+| node o, common mode (held at Vt) | 0.656 V mean over the conversions, 0.667 V in the gap | loopfit run; startup bench at 60.4 us |
+| node o, during the phase kicks | 0.25 to 0.93 V | loopfit run |
+| Vb1 at preset | 0.933 V | startup bench, end of reset |
+| VM | 0.68 or 1.00 V | bench references |
+| follower gain A | 0.981 in the loop, 0.982 least over the residue range | loopfit run, bufgain |
+| current-source saturation margin | 212 mV | bufgain |
+| largest switch on-resistance | 3.45 kOhm | switches |
+
+At ss_cold the current sources keep only -16.5 mV of margin over Vdsat (bufgain, schematic); the
+corners are closed in the next release.

@@ -35,10 +35,12 @@ now ramp the supply from zero over 0.5 us and start the transient with `uic`.
 
 The first `dc` run with all blocks in transistors did not finish in the 30 minutes that signoff
 allows a run. A 4 us slice showed 5,700 time points and 3.7 ms of model evaluation per iteration; an
-ideal clock generator in its place cut the time by three. We dropped reltol from 1e-4 to the default
-1e-3 (1.85 times faster; the private loop deck had run at 1e-3 and matched the ideal-switch
-equations), set a 20 ns largest step (no change in the fitted beta or step), and gave `dc` and `conv`
-60 minutes.
+ideal clock generator in its place cut the time by about three. The default reltol of 1e-3 was 1.85
+times faster, but the comparator's trip point then moved by 2 mV and the clock generator's edges
+came out in the wrong order at ff_hot (cmp and clkgen testbenches), so reltol stays at 1e-4. A 20 ns
+largest step left the fitted beta and step of the loop unchanged (private deck with ideal phases)
+and is kept. `dc` and `conv` still take 45 to 55 minutes of one core each at tt, so `dc`
+and `conv` have 90 minutes; a leaner clock generator is the next step.
 
 ## Settling figure read a drifting node
 
@@ -62,3 +64,23 @@ not measured one by one), besides the 6.5 uA of the buffer, the Vb1 driver takes
 average), the two replica followers and the unit diode 1 uA each, the clock generator about 1.6 uA
 and the bias input 1 uA. Not fixed in this release: the first cuts are a lighter Vb1 load and one
 replica for both Vt outputs. The row stays open.
+
+## Strobe held through phi1
+
+The `make loopfit` run, with the strobe high from the gap to the end of phi1, showed two conversions
+that ran off to the rail. When the phi1 switches closed, Cs and Cf kicked o by 0.14 V, and the
+latched comparator flipped (d fell 10 ns after the clock edge and rose again at 25 ns), so the
+reference mux applied the wrong decision. The strobe is now a window that closes when the phi1 delay
+is part run: its lead over the first phi1 switch is 9.6, 6.7 and 9.8 ns at tt, ss_cold and ff_hot
+(clkgen testbench), and the SR latch holds the decision through phi1.
+
+## Corner findings not yet mended
+
+From the `signoff run` that `.ci/run` makes, schematic: `bufsettle` reads 12.96 mV at ff_hot, where
+the output drifts by 13 mV between 0.4 and 1.2 us after phi2 rises (cause not yet found); `stab`
+finds no crossover of the level servo at ss_cold, whose loop gain is 0.76 there; `bufgain` leaves
+-16.5 mV of saturation margin on the current sources at ss_cold. In `dc` and `conv` the known-input
+conversion at ss_cold starts with eight ones, so the loop leaves its range from the first decisions:
+beta reads 1.935 and the errors are 50 to 70 LSB. At ff_hot beta reads 1.690 and the errors are 2.6 to
+4.1 LSB with the loop constants fitted at tt. These rows stay open for the next release, which closes
+the corners.
