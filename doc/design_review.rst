@@ -19,9 +19,10 @@ item stands in ``signoff/pending``.
      - Strobing on the phi1 edge that connects Cs and Cf to o flips decisions near the threshold and
        throws the residue out of range (18 to 121 LSB).
      - breaks function
-     - ``kb_clkgen`` raises the strobe in the gap after the phi2 or sample switches open; phi1
-       closes at least three comparator decision times later.
-     - ``clkgen`` bench (gap and strobe delay), ``conv`` at tt.
+     - ``kb_clkgen`` strobes in a window that opens after the phi2 or sample switches open and
+       closes 6.7 to 9.8 ns before the first phi1 switch; the window is at least three comparator
+       decision times long, and the SR latch holds the decision through phi1.
+     - ``clkgen`` bench (strobe delay, width and lead), ``conv`` at tt.
    * - R2
      - phi1 settling had no budget: 15 uS into 1.35 pF leaves over 1% of each step.
      - breaks dc_error
