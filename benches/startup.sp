@@ -13,17 +13,18 @@ Rth vtout vth 1k
 Cth vth 0 100f
 
 * CLOCK AND CONTROL
-* Reset is held for 40 us with the inputs at 0 V: the loop stays parked in sample and the level
-* servo on its preset. Conversions then start with the inputs at the 0.25 V common mode.
+* Reset covers the ramp and is released one clock cycle after it, at 10.6 us. Preset ends at
+* the fourth rising edge after that, 13.2 us, where the first conversion starts.
 Vclock clocksrc 0 pulse(0 {vdd} 0.4u 1n 1n 399n 800n)
 Rclock clocksrc clk 100
-Vreset resetsrc 0 pwl(0 0 40u 0 40.001u {vdd})
+Vreset resetsrc 0 pwl(0 0 10.6u 0 10.601u {vdd})
 Rreset resetsrc rst_n 100
 Rtest 0 test_mode 100
 
 * INPUT
-Vinp inpsrc 0 pwl(0 0 40u 0 40.01u 0.25)
-Vinn innsrc 0 pwl(0 0 40u 0 40.01u 0.25)
+* A mid-scale input at the 0.25 V common mode, following the supply
+Einp inpsrc 0 vdd 0 {0.325/vdd}
+Einn innsrc 0 vdd 0 {0.175/vdd}
 Rinp inpsrc vinp 1k
 Rinn innsrc vinn 1k
 
@@ -41,13 +42,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save xdut.op xdut.on xdut.vb1 xdut.ip xdut.in
-tran 20n 61u 0 20n uic
+tran 20n 53.2u 0 20n uic
 let ocm = (v(xdut.op) + v(xdut.on)) / 2
 let icm = (v(xdut.ip) + v(xdut.in)) / 2
-wrdata startup.dat ocm
-meas tran vb1_reset find v(xdut.vb1) at=39.9u
-meas tran ocm_reset find ocm at=39.9u
-meas tran icm_running find icm at=60.4u
-meas tran ocm_running find ocm at=60.4u
+let vb1 = v(xdut.vb1)
+wrdata startup.dat ocm icm vb1
 .endc
 .end

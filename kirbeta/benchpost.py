@@ -2,25 +2,47 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from kirbeta.measure import read_wrdata, settle_time
 
 # STARTUP
 RAMP_END = 10e-6     # s, end of the supply ramp
-RESET_END = 39.9e-6  # s, the conversions start after this
-BAND = 5e-3          # V
+LOOP_START = 13.2e-6  # s, first rising edge without preset
+PERIOD = 0.8e-6      # s, clock
+CYCLES = 25          # a conversion
+EARLY = 20e-9        # s, read before the rising edge, at the end of phi2
+BANDS = {"ocm": 5e-3, "icm": 10e-3, "vb1": 16e-3}  # V
+
+
+def cycle_ends(start, stop):
+    """End of phi2 in every clock cycle from start to stop, leaving out each sample cycle.
+
+    Cycles before LOOP_START (reset and preset) are all kept; node i then follows the input,
+    which is off the loop's level, and counts as not settled.
+    """
+    edges = np.arange(PERIOD / 2, stop + PERIOD / 2, PERIOD)
+    edges = edges[(edges - EARLY > start) & (edges <= stop)]
+    cycle = np.round((edges - LOOP_START) / PERIOD).astype(int) - 1
+    keep = (edges <= LOOP_START) | (cycle % CYCLES != 0)
+    return edges[keep] - EARLY
 
 
 def startup(folder):
     data = read_wrdata(folder / "startup.dat", single_scale=True)
-    if len(data.vectors) != 1:
-        raise ValueError(f"startup.dat has {len(data.vectors)} vectors, expected the output common mode alone")
-    time, common_mode = data.scale, data.vectors[0]
-    if time[-1] < RESET_END:
-        raise ValueError(f"startup.dat ends at {time[-1]:.3g} s, before the end of reset")
-    held = time <= RESET_END
-    settle = settle_time(time[held], common_mode[held], RAMP_END, BAND)
-    print(f"output common mode at the end of reset: {common_mode[held][-1]:.4f} V")
-    print(f"settle_us = {settle * 1e6:.4g}")
+    if data.names != list(BANDS):
+        raise ValueError(f"startup.dat holds {data.names}, expected {list(BANDS)}")
+    time = data.scale
+    if time[-1] < LOOP_START + 2 * CYCLES * PERIOD:
+        raise ValueError(f"startup.dat ends at {time[-1]:.3g} s, before two conversions have run")
+    reads = cycle_ends(RAMP_END - PERIOD, time[-1])
+    settle = {}
+    for name, values in zip(data.names, data.vectors):
+        samples = np.interp(reads, time, values)
+        settle[name] = settle_time(reads, samples, RAMP_END, BANDS[name])
+        print(f"{name}: final {samples[-1]:.4f} V, inside {BANDS[name] * 1e3:g} mV "
+              f"from {settle[name] * 1e6:.3g} us after the ramp")
+    print(f"settle_us = {max(settle.values()) * 1e6:.4g}")
 
 
 BENCHES = {"startup": startup}

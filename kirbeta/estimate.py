@@ -8,7 +8,10 @@ from kirbeta.loop import DESIGN, decode, parse_bits
 
 KNOWN_INPUT = 0.27  # differential, V
 BRACKET = (1.25, 1.95)
-LEADING_ONES = 3
+ORDER_BITS = 4
+ORDER_BETAS = (1.40, 1.80)  # the rows' range of beta
+ORDER_THRESHOLD = 0.025  # V, the comparator's 3-sigma offset budget
+ORDER_GRID = (81, 51)  # beta and threshold points
 SCAN_POINTS = 1401  # 0.5e-3 steps across the bracket
 
 
@@ -44,19 +47,40 @@ def single_root(function, bracket=BRACKET, points=SCAN_POINTS):
     return float(brentq(lambda beta: float(function(beta)), low, high, xtol=1e-12, rtol=1e-12))
 
 
-def check_order(bits, polarity=1, leading=LEADING_ONES):
-    """Reject a stream whose first decisions are not those of the known input.
+def leading_patterns(known=KNOWN_INPUT, model=DESIGN, bits=ORDER_BITS):
+    """First decisions that the known input can give on a good die, as a set of '0'/'1' strings.
 
-    +0.27 V gives 1,1,1 first at every gain from 0.85 to 1 with the designed capacitors, and
-    -0.27 V gives 0,0,0. A stream read back in the wrong order starts with the noisy tail of the
-    conversion instead. The third decision has the least margin, which shrinks to nothing as the
-    gain falls to 0.85.
+    The map equation is run over every beta of the rows (ORDER_BETAS) and every comparator
+    threshold within ORDER_THRESHOLD, referred to X. The first decision always follows the
+    sign of the known input; the later ones depend on beta and the threshold.
+    """
+    betas, thresholds = np.meshgrid(np.linspace(*ORDER_BETAS, ORDER_GRID[0]),
+                                    np.linspace(-ORDER_THRESHOLD, ORDER_THRESHOLD, ORDER_GRID[1]))
+    gain = model.gain(betas)
+    p, d = model.p(gain), model.d(gain)
+    x = np.full(betas.shape, model.g_in * known)
+    codes = np.zeros(betas.shape, dtype=int)
+    for _ in range(bits):
+        s = np.where(x > thresholds, 1, -1)
+        codes = 2 * codes + (s > 0)
+        x = (p * x - model.cf * s * model.vr) / d
+    return {format(int(code), f"0{bits}b") for code in np.unique(codes)}
+
+
+def check_order(bits, known=KNOWN_INPUT, model=DESIGN):
+    """Reject a stream whose first decisions no good die gives for the known input.
+
+    A stream read back in the wrong order starts with the noise-driven tail of the conversion,
+    which matches the allowed patterns only by chance: about 3 of the 16 four-bit patterns are
+    allowed, so several known-input conversions are checked together.
     """
     values = parse_bits(bits)
-    expected = 1 if polarity > 0 else 0
-    if np.any(values[:leading] != expected):
+    head = "".join(str(v) for v in values[:ORDER_BITS])
+    allowed = leading_patterns(known, model)
+    if head not in allowed:
         text = "".join(str(v) for v in values)
-        raise ValueError(f"stream {text} does not start with {leading} x {expected}: bit order swapped?")
+        raise ValueError(f"stream {text} starts with {head}, which no die gives for {known:+.3g} V "
+                         f"(expected one of {sorted(allowed)}): bit order swapped?")
     return values
 
 
@@ -75,7 +99,7 @@ def solve_beta(bits, known=KNOWN_INPUT, model=DESIGN, bracket=BRACKET):
     """beta for which one known-input stream decodes to the known input."""
     if not known or not math.isfinite(known):
         raise ValueError(f"known input must be finite and not zero, got {known!r}")
-    values = check_order(bits, polarity=1 if known > 0 else -1)
+    values = check_order(bits, known, model)
     return single_root(lambda beta: decode(values, beta, model) - known, bracket)
 
 
@@ -95,8 +119,8 @@ def estimate_with_offset(plus_bits, minus_bits, known=KNOWN_INPUT, model=DESIGN,
     """
     if not known > 0:
         raise ValueError(f"known input must be positive, got {known!r}")
-    plus = check_order(plus_bits, polarity=1)
-    minus = check_order(minus_bits, polarity=-1)
+    plus = check_order(plus_bits, known, model)
+    minus = check_order(minus_bits, -known, model)
     beta = single_root(lambda b: decode(plus, b, model) - decode(minus, b, model) - 2 * known, bracket)
     offset = 0.5 * (decode(plus, beta, model) + decode(minus, beta, model))
     return TesterEstimate(beta=beta, offset=offset)

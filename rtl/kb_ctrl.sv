@@ -3,7 +3,8 @@
 `timescale 1ns / 1ps
 
 module kb_ctrl #(
-    parameter int SKIP = 2  // conversions hidden after reset
+    parameter int PRESET = 4,  // cycles of preset after reset, 1 or more
+    parameter int SKIP   = 1   // conversions hidden after preset
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -22,9 +23,11 @@ module kb_ctrl #(
 
     localparam int LAST = 24;
     localparam int SKIP_BITS = (SKIP > 0) ? $clog2(SKIP + 1) : 1;
+    localparam int PRESET_BITS = (PRESET > 1) ? $clog2(PRESET) : 1;
 
     logic [4:0]           cycle;     // 0 samples, 1 to 24 decide
     logic [SKIP_BITS-1:0] skipped;   // finished conversions not shown
+    logic [PRESET_BITS-1:0] held;    // preset cycles done
     logic [23:0]          decisions; // b1 ends in bit 23
     logic                 rise_1, fall_1, fall_2, rise_2;
 
@@ -37,17 +40,23 @@ module kb_ctrl #(
     assign deciding    = (cycle != 5'd0);
 
     // CYCLE COUNT
-    // The count holds at 0 through reset and preset, so the first rising edge after
-    // reset starts cycle 0 of the first conversion. Reset parks the loop in sample, so
-    // node i follows the input and the follower's gate is never left floating.
+    // The count holds at 0 through reset and preset, so the rising edge that ends preset
+    // starts cycle 0 of the first conversion. Reset and preset park the loop in sample,
+    // so node i follows the input and the follower's gate is never left floating.
+    // Preset lasts PRESET rising edges from the release of reset, however short the
+    // reset was, so the level servo always gets the same time on its preset path.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             preset  <= 1'b1;
+            held    <= '0;
             cycle   <= 5'd0;
             ph_s    <= 1'b1;
             skipped <= '0;
         end else begin
-            preset <= 1'b0;
+            if (preset)
+                held <= held + 1'b1;
+            if (held == PRESET_BITS'(PRESET - 1))
+                preset <= 1'b0;
             ph_s   <= preset || last_cycle;
             cycle  <= decide_next ? cycle + 5'd1 : 5'd0;
             if (finished && !settled)

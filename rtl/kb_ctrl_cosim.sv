@@ -7,7 +7,8 @@
 // the first node of each list is bit 3 of din and bit 31 of dout.
 // The shim passes at most 32 bits a port, so dout must not grow.
 module kb_ctrl_cosim #(
-    parameter int SKIP = 2
+    parameter int PRESET = 4,
+    parameter int SKIP   = 1
 ) (
     input  logic [3:0]  din,  // {test_mode, rst_n, cmp, clk}
     output logic [31:0] dout  // {tvalid, tdo, valid, code[23:0], preset, stb_en, ph_2, ph_1, ph_s}
@@ -16,7 +17,7 @@ module kb_ctrl_cosim #(
     logic [23:0] code;
     logic        ph_s, ph_1, ph_2, stb_en, preset, valid, tdo, tvalid;
 
-    kb_ctrl #(.SKIP(SKIP)) ctrl (
+    kb_ctrl #(.PRESET(PRESET), .SKIP(SKIP)) ctrl (
         .clk       (din[0]),
         .rst_n     (din[2]),
         .test_mode (din[3]),

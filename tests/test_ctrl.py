@@ -106,7 +106,7 @@ def test_cosim_deck(tmp_path):
         "ph_1_cycle24_high": 1, "ph_1_cycle24_low": 0,
         "ph_2_cycle1_low": 1, "ph_2_cycle0_low": 0,
         "ph_s_cycle0": 1, "ph_s_cycle1": 0, "stb_en_cycle5_high": 1,
-        "preset_start": 1, "preset_in_reset": 1, "preset_running": 0,
+        "preset_start": 1, "preset_in_reset": 1, "preset_held": 1, "preset_running": 0,
         "valid_guard": 0, "valid_first": 1, "valid_after": 0, "valid_second": 1,
         "tvalid_cycle0": 0,
     }

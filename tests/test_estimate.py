@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from kirbeta.estimate import (
-    BRACKET, KNOWN_INPUT, check_order, estimate_beta, estimate_with_offset, single_root, solve_beta, worst_corner,
+    BRACKET, KNOWN_INPUT, check_order, estimate_beta, estimate_with_offset, leading_patterns, single_root,
+    solve_beta, worst_corner,
 )
 from kirbeta.loop import DESIGN, LSB, convert, decode
 
@@ -68,9 +69,46 @@ def test_reversed_sets_fail_across_gain(gain):
 def test_order_check_on_negative_input():
     minus = convert(-KNOWN_INPUT, beta=1.7)
     assert minus.startswith("000")
-    check_order(minus, polarity=-1)
+    check_order(minus, -KNOWN_INPUT)
     with pytest.raises(ValueError):
-        check_order(minus, polarity=1)
+        check_order(minus, KNOWN_INPUT)
+
+
+def test_allowed_patterns_of_the_known_input():
+    assert leading_patterns() == {"1110", "1111", "1101"}
+    assert leading_patterns(-KNOWN_INPUT) == {"0001", "0000", "0010"}
+
+
+# Slow gain with a threshold offset inside the comparator's budget gives 1,1,0 first.
+def test_low_beta_with_threshold_offset_is_accepted():
+    bits = convert(KNOWN_INPUT, beta=1.43, threshold=0.02)
+    assert bits.startswith("110")
+    assert abs(solve_beta(bits) - 1.43) < 2e-3
+
+
+BETA_GRID = np.linspace(1.40, 1.80, 9)
+THRESHOLD_GRID = np.linspace(-0.025, 0.025, 5)
+
+
+def test_order_check_over_beta_and_threshold():
+    refused, reversed_passed, worst = [], [], 0.0
+    for index, (beta, threshold) in enumerate(
+            (b, t) for b in BETA_GRID for t in THRESHOLD_GRID):
+        seeds = range(4 * index, 4 * index + 4)
+        streams = [convert(KNOWN_INPUT, beta=beta, threshold=threshold, noise=NOISE, seed=seed)
+                   for seed in seeds]
+        try:
+            worst = max(worst, abs(estimate_beta(streams).beta - beta))
+        except ValueError as error:
+            refused.append((beta, threshold, str(error)))
+        try:
+            estimate_beta([bits[::-1] for bits in streams])
+            reversed_passed.append((beta, threshold))
+        except ValueError:
+            pass
+    assert not refused, refused
+    assert not reversed_passed, reversed_passed
+    assert worst < 2e-3
 
 
 # STREAM LENGTH AND CONTENT

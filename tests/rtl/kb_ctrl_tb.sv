@@ -5,8 +5,9 @@
 module kb_ctrl_tb;
 
     localparam int HALF = 400;     // ns, 1.25 MHz clock
-    localparam int SKIP = 2;       // default of kb_ctrl
-    localparam int RUN_A = 8;      // conversions before the mid-run reset
+    localparam int PRESET = 4;     // defaults of kb_ctrl
+    localparam int SKIP = 1;
+    localparam int RUN_A = SKIP + 6;  // conversions before the mid-run reset
     localparam int RUN_B = 5;      // conversions after it
 
     logic clk = 1'b0;
@@ -29,7 +30,7 @@ module kb_ctrl_tb;
         .ph_s, .ph_1, .ph_2, .stb_en, .preset, .code, .valid, .tdo, .tvalid
     );
 
-    kb_ctrl #(.SKIP(0)) dut_fast (
+    kb_ctrl #(.PRESET(PRESET), .SKIP(0)) dut_fast (
         .clk, .rst_n, .test_mode, .cmp,
         .ph_s(ph_s_fast), .ph_1(ph_1_fast), .ph_2(ph_2_fast), .stb_en(stb_en_fast),
         .preset(preset_fast), .code(code_fast), .valid(valid_fast), .tdo(tdo_fast),
@@ -222,6 +223,23 @@ module kb_ctrl_tb;
         end
     endtask
 
+    // PRESET
+    // Preset stays high, with the loop parked in sample, for PRESET rising edges after
+    // the release of reset; the edge that ends it starts the first conversion.
+    task automatic hold_preset();
+        for (int k = 1; k < PRESET; k++) begin
+            @(posedge clk);
+            #(HALF / 2);
+            check(preset == 1'b1, $sformatf("preset in its cycle %0d", k));
+            check(preset_fast == 1'b1, $sformatf("SKIP=0 preset in its cycle %0d", k));
+            check(ph_s == 1'b1 && ph_1 == 1'b0 && ph_2 == 1'b0,
+                  $sformatf("loop parked in sample in preset cycle %0d", k));
+            check(valid == 1'b0 && tvalid == 1'b0, "no valid or test frame in preset");
+            #(HALF);
+            check(ph_2 == 1'b0, $sformatf("no phi2 in preset cycle %0d", k));
+        end
+    endtask
+
     // SEQUENCE
     initial begin
         $timeformat(-9, 0, " ns", 0);
@@ -241,13 +259,13 @@ module kb_ctrl_tb;
         #1;
         check_known("after reset release");
         check(preset == 1'b1, "preset held until the first conversion");
+        hold_preset();
 
-        convert(-1, 0);
-        convert(-1, 0);
-        convert(-1, 0);
+        repeat (SKIP + 1) convert(-1, 0);
         check(valid_pulses == 0 && code == 0, "no valid and no code in the guard");
         convert(-1, 0);
-        check(valid_pulses == 1, $sformatf("one valid pulse in conversion 4 (%0d)", valid_pulses));
+        check(valid_pulses == 1,
+              $sformatf("one valid pulse in conversion %0d (%0d)", SKIP + 2, valid_pulses));
         check(frame_bits == 0, "no test stream with test_mode low");
 
         // test_mode rises mid-frame: no partial frame, then full frames
@@ -275,6 +293,7 @@ module kb_ctrl_tb;
         rst_n = 1'b1;
         #1;
         check_known("after the second reset release");
+        hold_preset();
 
         // the guard applies again after reset
         restart_reference();
