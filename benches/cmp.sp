@@ -17,13 +17,16 @@ Vstb stbsrc 0 PULSE(0 {vdd} 10n 1n 1n 9n 20n)
 Rstb stbsrc stb 1k
 
 * INPUT
-* Run 1 is the staircase (-60 mV to +60 mV, 0.5 mV a strobe). Run 2 sets mode to 0 and steps
-* -5, +1, +5, -1 mV around the middle of the trip step found in run 1, so the two timed
-* decisions see 1 +/- 0.25 mV.
+* Strobe k of a staircase sees start + k*step. Run 1 is coarse (-40 to +40 mV, 2 mV a strobe),
+* run 2 fine (0.25 mV a strobe over the last coarse step and 1 mV either side). Run 3 sets
+* mode to 0 and steps -5, +1, +5, -1 mV around the middle of the trip step found in run 2, so
+* the two timed decisions see 1 +/- 0.125 mV.
 Vmode mode 0 DC 1
+Vstart start 0 DC -40m
+Vstep step 0 DC 2m
 Vtrim trim 0 DC 0
 Vpat pat 0 PWL(0 -5m 22n -5m 23n 1m 42n 1m 43n 5m 62n 5m 63n -1m)
-Bdiff vd 0 V = v(mode)*(-60.5m + 0.5m*(floor((time - 2n)/20n) + min(max(((time - 2n)/20n - floor((time - 2n)/20n))*20, 0), 1))) + (1 - v(mode))*(v(trim) + v(pat))
+Bdiff vd 0 V = v(mode)*(v(start) + v(step)*(floor((time - 2n)/20n) - 1 + min(max(((time - 2n)/20n - floor((time - 2n)/20n))*20, 0), 1))) + (1 - v(mode))*(v(trim) + v(pat))
 Bip ipsrc 0 V = 0.68 + 0.5*v(vd)
 Bin insrc 0 V = 0.68 - 0.5*v(vd)
 * 33 kOhm is 1/gm of a follower at 30 uS, the output impedance seen by the comparator in the gap.
@@ -57,28 +60,47 @@ XWvmn vmn vss cparasitic c=20f
 set num_threads=1
 save d stb inp inn thp thn
 
-* STAIRCASE
-tran 1n 4825n 0 2n
+* COARSE STAIRCASE
+tran 1n 825n 0 2n
 let half = 0.5*vecmax(v(stb))
 let dstart = -1
-meas tran dstart find v(d) at=19n
 let tflip = -1
-meas tran tflip when v(d)=$&half rise=1 from=19n
 let dend = -1
-meas tran dend find v(d) at=4819n
+meas tran dstart find v(d) at=19n
+meas tran tflip when v(d)=$&half rise=1 from=19n
+meas tran dend find v(d) at=819n
 let ok1 = (dstart gt -0.5) and (dstart lt half) and (tflip gt 0) and (dend gt half)
+let coarse = -40 + 2*floor((tflip - 10n)/20n)
+set coarse = "$&coarse"
+set coarse_ok = "$&ok1"
+
+* FINE STAIRCASE
+* Each tran opens a new plot, so the figures of run 1 travel as variables.
+if $coarse_ok
+  let low = 1m*($coarse - 3)
+  alter vstart dc = $&low
+  alter vstep dc = 0.25m
+  tran 1n 425n 0 2n
+  let half = 0.5*vecmax(v(stb))
+  let dstart = -1
+  let tflip = -1
+  let dend = -1
+  meas tran dstart find v(d) at=19n
+  meas tran tflip when v(d)=$&half rise=1 from=19n
+  meas tran dend find v(d) at=419n
+  let ok1 = (dstart gt -0.5) and (dstart lt half) and (tflip gt 0) and (dend gt half)
+end
 if ok1
-  let step = floor((tflip - 10n)/20n)
-  let offset = -60 + 0.5*step
+  let offset = $coarse - 3 + 0.25*floor((tflip - 10n)/20n)
   echo "offset_mv = $&offset"
 else
-  echo "error: d did not flip from 0 to 1 inside -60 to +60 mV"
+  echo "error: d did not flip from 0 to 1 inside -40 to +40 mV, or not inside the fine step"
 end
 
 * DECISION TIME AND KICKBACK
 * Kickback is the peak excursion of inp, inp - inn and thp - thn in the 10 ns after stb rises.
 if ok1
-  let trip = 1m*(offset - 0.25)
+  let trip = 1m*(offset - 0.125)
   alter vtrim dc = $&trip
   alter vmode dc = 0
   tran 0.1n 85n 0 0.5n
