@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/kirbeta.toml
 STAMP := build/.setup
 
-.PHONY: all setup rtl gmid loopfit demo test signoff clean
+.PHONY: all setup rtl gmid loopfit demo test signoff mismatch crossings clean
 
 all: rtl
 
@@ -39,6 +39,15 @@ test: setup rtl
 
 signoff: setup rtl
 	signoff run $(CONFIG)
+
+# RECORDS OUTSIDE CI
+CORES ?= 2
+
+mismatch: setup rtl
+	$(PYTHON) tools/mismatch.py $(CORES)
+
+crossings: setup rtl
+	$(PYTHON) tools/crossings.py $(CORES)
 
 clean:
 	rm -rf build

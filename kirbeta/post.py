@@ -4,11 +4,12 @@ import sys
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from kirbeta.estimate import estimate_beta
+from kirbeta.estimate import estimate_beta, estimate_with_offset
 from kirbeta.loop import DESIGN, FRAME_BITS, LSB, decode, parse_bits
 
 WORDS_FILE = "words.txt"
 KNOWN_NAME = "known"
+MINUS_NAME = "known_minus"  # the known input with vinp and vinn swapped
 CAP_NAMES = ("ch", "cs", "cf", "cp", "cs_par", "inject")
 LOOP_NAMES = CAP_NAMES + ("g_in",)
 NAME_PATTERN = re.compile(r"[A-Za-z0-9_]+")
@@ -95,17 +96,20 @@ def read_words(path):
     return result
 
 
-def evaluate(words):
-    """Estimate beta from the known word and decode every other word with it."""
+def loop_model(words):
     settings = dict(words.caps)
     if words.vr is not None:
         settings["vr"] = words.vr
-    model = replace(DESIGN, **settings)
+    return replace(DESIGN, **settings)
 
+
+def evaluate(words):
+    """Estimate beta from the known word and decode every other word with it."""
+    model = loop_model(words)
     known = [word for word in words.words if word.name == KNOWN_NAME]
     if not known:
         raise ValueError(f"no word named {KNOWN_NAME!r}")
-    others = [word for word in words.words if word.name != KNOWN_NAME]
+    others = [word for word in words.words if word.name not in (KNOWN_NAME, MINUS_NAME)]
     if not others:
         raise ValueError("no word to decode besides the known input")
 
@@ -115,6 +119,27 @@ def evaluate(words):
         value = decode(word.bits, beta, model)
         decoded.append(Decoded(word.name, word.vin, value, abs(value - word.vin) / LSB, word.bits))
     return beta, decoded
+
+
+def evaluate_pair(words):
+    """The tester's procedure: beta and offset from the known input and its swap, then every other word."""
+    model = loop_model(words)
+    named = {word.name: word for word in words.words}
+    if KNOWN_NAME not in named or MINUS_NAME not in named:
+        raise ValueError(f"the tester's procedure needs words {KNOWN_NAME!r} and {MINUS_NAME!r}")
+    plus, minus = named[KNOWN_NAME], named[MINUS_NAME]
+    if plus.vin <= 0 or minus.vin != -plus.vin:
+        raise ValueError(f"{MINUS_NAME!r} must be the negative of {KNOWN_NAME!r}, got {plus.vin} and {minus.vin}")
+    estimate = estimate_with_offset(plus.bits, minus.bits, known=plus.vin, model=model)
+    decoded = []
+    for word in words.words:
+        if word.name in (KNOWN_NAME, MINUS_NAME):
+            continue
+        value = decode(word.bits, estimate.beta, model) - estimate.offset
+        decoded.append(Decoded(word.name, word.vin, value, abs(value - word.vin) / LSB, word.bits))
+    if not decoded:
+        raise ValueError("no word to decode besides the known inputs")
+    return estimate, decoded
 
 
 def main():
@@ -133,6 +158,17 @@ def main():
         print(f"word {item.name} vin {item.vin:.6g} bits {item.bits} decoded {item.decoded:.6f} error {item.error_lsb:.3f} LSB")
     print(f"beta = {beta:.6f}")
     print(f"error_lsb = {max(item.error_lsb for item in decoded):.4f}")
+
+    if any(word.name == MINUS_NAME for word in words.words):
+        try:
+            estimate, paired = evaluate_pair(words)
+        except ValueError as error:
+            sys.exit(f"kirbeta.post: {error}")
+        for item in paired:
+            print(f"word {item.name} tester procedure decoded {item.decoded:.6f} error {item.error_lsb:.3f} LSB")
+        print(f"beta_pair = {estimate.beta:.6f}")
+        print(f"offset_mv = {estimate.offset * 1e3:.4f}")
+        print(f"error_pair_lsb = {max(item.error_lsb for item in paired):.4f}")
 
 
 if __name__ == "__main__":

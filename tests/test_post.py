@@ -215,3 +215,51 @@ def test_unknown_loop_constant_fails(tmp_path, run):
     result = run(tmp_path)
     assert result.returncode != 0 and "unknown loop constant" in result.stderr
     assert "error_lsb" not in result.stdout
+
+
+# TESTER PROCEDURE
+
+def write_offset_words(folder, offset, names):
+    lines = []
+    for name, vin in names:
+        lines.append(f"kb_word {name} {vin} {convert(vin + offset, gain=0.97)}")
+    (folder / "words.txt").write_text("\n".join(lines) + "\n")
+
+
+PAIR = [("known", 0.27), ("known_minus", -0.27), ("dc1", -0.25), ("dc2", 0.01), ("dc3", 0.2)]
+
+
+@pytest.mark.parametrize("offset", [3e-3, -2e-3])
+def test_pair_removes_an_input_offset(tmp_path, run, offset):
+    write_offset_words(tmp_path, offset, PAIR)
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["offset_mv"] == pytest.approx(offset * 1e3, abs=0.05)
+    assert values["error_pair_lsb"] < 0.2
+    assert values["error_lsb"] > 3 * values["error_pair_lsb"] + 1
+
+
+def test_without_the_swapped_word_no_pair_figures(tmp_path, run):
+    write_offset_words(tmp_path, 0.0, [item for item in PAIR if item[0] != "known_minus"])
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert "error_lsb" in values and "offset_mv" not in values and "beta_pair" not in values
+
+
+def test_swapped_word_of_another_input_fails(tmp_path, run):
+    write_offset_words(tmp_path, 0.0, [("known", 0.27), ("known_minus", -0.25), ("dc1", 0.1)])
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "known_minus" in result.stderr
+
+
+def test_swapped_word_in_wrong_order_fails(tmp_path, run):
+    lines = [f"kb_word known 0.27 {convert(0.27, gain=0.97)}",
+             f"kb_word known_minus -0.27 {convert(-0.27, gain=0.97)[::-1]}",
+             f"kb_word dc1 0.1 {convert(0.1, gain=0.97)}"]
+    (tmp_path / "words.txt").write_text("\n".join(lines) + "\n")
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "bit order" in result.stderr

@@ -1,0 +1,97 @@
+* kirbeta DC error testbench for the tester's two-point procedure
+
+* SUPPLY, REFERENCES AND BIAS
+* The supply ramps from zero: the latches and the d_cosim start from a defined state.
+Vsupply vdd 0 pwl(0 0 0.5u {vdd})
+Vrefp refp 0 1.0
+Vrefn refn 0 0.68
+Rrefp refp vrefp 1k
+Rrefn refn vrefn 1k
+Ibias vdd ibias 1u
+Rbias vdd ibias 10meg
+Rth vtout vth 1k
+Cth vth 0 100f
+
+* CLOCK AND CONTROL
+* Rising edges at 0.4 us + k * 0.8 us. Reset ends at 1 us and preset at the fourth rising
+* edge, so conversion c starts at 3.6 us + (c - 1) * 20 us; the controller hides the first.
+Vclock clocksrc 0 pulse(0 {vdd} 0.4u 1n 1n 399n 800n)
+Rclock clocksrc clk 100
+Vreset resetsrc 0 pwl(0 0 0.1n 0 1u 0 1.001u {vdd})
+Rreset resetsrc rst_n 100
+Vtest testsrc 0 {0*vdd}
+Rtest testsrc test_mode 100
+
+* INPUT
+* The known input, then the same with vinp and vinn swapped, then the three DC inputs of the dc
+* bench. The input changes halfway through the conversion before the one that samples it.
+Vinp inpsrc 0 pwl(0 0.3850 33.6u 0.3850 33.61u 0.1150 53.6u 0.1150 53.61u 0.1250 73.6u 0.1250 73.61u 0.2550 93.6u 0.2550 93.61u 0.3500)
+Vinn innsrc 0 pwl(0 0.1150 33.6u 0.1150 33.61u 0.3850 53.6u 0.3850 53.61u 0.3750 73.6u 0.3750 73.61u 0.2450 93.6u 0.2450 93.61u 0.1500)
+Rinp inpsrc vinp 1k
+Rinn innsrc vinn 1k
+
+* DUT
+Xdut vdd 0 vinp vinn vrefp vrefn vth vth ibias vtout clk rst_n test_mode
++ code23 code22 code21 code20 code19 code18 code17 code16
++ code15 code14 code13 code12 code11 code10 code9 code8
++ code7 code6 code5 code4 code3 code2 code1 code0
++ valid tdo tvalid kb_top
+
+.include ip/kb_top.sp
+
+.control
+set num_threads=1
+save vdd valid tvalid tdo code23 code22 code21 code20 code19 code18 code17 code16 code15 code14 code13 code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
+tran 20n 124.7u 0 20n uic
+let half = v(vdd)[length(v(vdd)) - 1] / 2
+set one = 1
+set zero = 0
+echo "kb_vr 0.32" > words.txt
+* Loop constants of the schematic from make loopfit at tt (A 0.9807, beta 1.7253).
+echo "kb_loop cs_par 38.45e-15" >> words.txt
+echo "kb_loop inject 13.24e-15" >> words.txt
+echo "kb_loop g_in 1.0017" >> words.txt
+
+* WORDS FROM THE CODE REGISTER
+set names = ( known known_minus dc1 dc2 dc3 )
+compose reads values 44.6u 64.6u 84.6u 104.6u 124.6u
+compose pulses values 44u 64u 84u 104u 124u
+let inputs = vector(5)
+let inputs[0] = 0.27
+let inputs[1] = -0.27
+let inputs[2] = -0.25
+let inputs[3] = 0.01
+let inputs[4] = 0.2
+let n = 0
+foreach name $names
+  let t = reads[n]
+  let tp = pulses[n]
+  let seen = -1
+  meas tran seen find v(valid) at=$&tp
+  set word = ""
+  set broken = 0
+  foreach k 23 22 21 20 19 18 17 16 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
+    let level = -1
+    meas tran level find v(code$k) at=$&t
+    if level < 0
+      set broken = 1
+    end
+    if level > half
+      set word = "$word$one"
+    else
+      set word = "$word$zero"
+    end
+  end
+  if seen < half
+    set broken = 1
+  end
+  let vin = inputs[n]
+  if $broken = 0
+    echo "kb_word $name $&vin $word" >> words.txt
+  else
+    echo "no valid word for $name" >> words.txt
+  end
+  let n = n + 1
+end
+.endc
+.end
