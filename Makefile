@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/kirbeta.toml
 STAMP := build/.setup
 
-.PHONY: all setup rtl gmid loopfit demo test signoff mismatch crossings clean
+.PHONY: all setup rtl layout gmid loopfit demo test signoff mismatch crossings clean
 
 all: rtl
 
@@ -11,7 +11,7 @@ setup: $(STAMP)
 
 $(STAMP): pyproject.toml
 	mkdir -p $(@D)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest gdstk
 	touch $@
 
 # RTL
@@ -21,15 +21,20 @@ build/rtl/kb_ctrl.vvp: rtl/kb_ctrl.sv rtl/kb_ctrl_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
+# LAYOUT
+# The core's GDS and a picture of it go to build/layout/ only.
+layout: setup
+	$(PYTHON) layout/core.py --picture
+
 # DESIGN TABLES
 gmid: setup
 	$(PYTHON) tools/gmid.py
 
-loopfit: setup rtl
+loopfit: setup rtl layout
 	$(PYTHON) tools/loopfit.py
 
 # THREE DC INPUTS AT TT ON TRANSISTORS
-demo: setup rtl
+demo: setup rtl layout
 	signoff sim $(CONFIG) dc --corner tt
 	grep -E '^(word|beta|error_lsb)' build/signoff/kirbeta.sim.dc/spec/dc/tt/run.log
 
@@ -37,16 +42,16 @@ demo: setup rtl
 test: setup rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup rtl
+signoff: setup rtl layout
 	signoff run $(CONFIG)
 
 # RECORDS OUTSIDE CI
 CORES ?= 2
 
-mismatch: setup rtl
+mismatch: setup rtl layout
 	$(PYTHON) tools/mismatch.py $(CORES)
 
-crossings: setup rtl
+crossings: setup rtl layout
 	$(PYTHON) tools/crossings.py $(CORES)
 
 clean:

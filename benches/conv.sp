@@ -13,8 +13,9 @@ Rth vtout vth 1k
 Cth vth 0 100f
 
 * CLOCK AND CONTROL
-* Rising edges at 0.4 us + k * 0.8 us. Reset ends at 1 us and preset at the fourth rising
-* edge, so conversion c starts at 3.6 us + (c - 1) * 20 us; the controller hides the first.
+* Rising edges at 0.4 us + k * 0.8 us. Reset ends at 1 us and the first conversion decides
+* from 1.2 us, so conversion c > 1 starts at 20.4 us + (c - 2) * 20 us; the controller hides
+* the first.
 Vclock clocksrc 0 pulse(0 {vdd} 0.4u 1n 1n 399n 800n)
 Rclock clocksrc clk 100
 Vreset resetsrc 0 pwl(0 0 0.1n 0 1u 0 1.001u {vdd})
@@ -24,8 +25,8 @@ Rtest testsrc test_mode 100
 
 * INPUT
 * The input changes halfway through the conversion before the one that samples it.
-Vinp inpsrc 0 pwl(0 0.3850 33.6u 0.3850 33.61u 0.1100 53.6u 0.1100 53.61u 0.2150 73.6u 0.2150 73.61u 0.3150 93.6u 0.3150 93.61u 0.3950)
-Vinn innsrc 0 pwl(0 0.1150 33.6u 0.1150 33.61u 0.3900 53.6u 0.3900 53.61u 0.2850 73.6u 0.2850 73.61u 0.1850 93.6u 0.1850 93.61u 0.1050)
+Vinp inpsrc 0 pwl(0 0.3850 30.4u 0.3850 30.41u 0.1100 50.4u 0.1100 50.41u 0.2150 70.4u 0.2150 70.41u 0.3150 90.4u 0.3150 90.41u 0.3950)
+Vinn innsrc 0 pwl(0 0.1150 30.4u 0.1150 30.41u 0.3900 50.4u 0.3900 50.41u 0.2850 70.4u 0.2850 70.41u 0.1850 90.4u 0.1850 90.41u 0.1050)
 Rinp inpsrc vinp 1k
 Rinn innsrc vinn 1k
 
@@ -41,7 +42,7 @@ Xdut vdd 0 vinp vinn vrefp vrefn vth vth ibias vtout clk rst_n test_mode
 .control
 set num_threads=1
 save vdd valid tvalid tdo code23 code22 code21 code20 code19 code18 code17 code16 code15 code14 code13 code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
-tran 20n 124.7u 0 20n uic
+tran 20n 121.5u 0 20n uic
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 set one = 1
 set zero = 0
@@ -57,7 +58,7 @@ echo "kb_loop g_in 1.0017" >> words.txt
 set word = ""
 set broken = 0
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
-  let t = 44u + $k * 0.8u
+  let t = 40.8u + $k * 0.8u
   let frame = -1
   let level = -1
   meas tran frame find v(tvalid) at=$&t
@@ -82,8 +83,8 @@ end
 
 * WORDS FROM THE CODE REGISTER
 set names = ( conv1 conv2 conv3 conv4 )
-compose reads values 64.6u 84.6u 104.6u 124.6u
-compose pulses values 64u 84u 104u 124u
+compose reads values 61.4u 81.4u 101.4u 121.4u
+compose pulses values 60.8u 80.8u 100.8u 120.8u
 let inputs = vector(4)
 let inputs[0] = -0.28
 let inputs[1] = -0.07

@@ -13,8 +13,9 @@ Rth vtout vth 1k
 Cth vth 0 100f
 
 * CLOCK AND CONTROL
-* Rising edges at 0.4 us + k * 0.8 us. Reset ends at 1 us and preset at the fourth rising
-* edge, so conversion c starts at 3.6 us + (c - 1) * 20 us; the controller hides the first.
+* Rising edges at 0.4 us + k * 0.8 us. Reset ends at 1 us and the first conversion decides
+* from 1.2 us, so conversion c > 1 starts at 20.4 us + (c - 2) * 20 us; the controller hides
+* the first.
 Vclock clocksrc 0 pulse(0 {vdd} 0.4u 1n 1n 399n 800n)
 Rclock clocksrc clk 100
 Vreset resetsrc 0 pwl(0 0 0.1n 0 1u 0 1.001u {vdd})
@@ -25,8 +26,8 @@ Rtest testsrc test_mode 100
 * INPUT
 * The known input, then the same with vinp and vinn swapped, then the three DC inputs of the dc
 * bench. The input changes halfway through the conversion before the one that samples it.
-Vinp inpsrc 0 pwl(0 0.3850 33.6u 0.3850 33.61u 0.1150 53.6u 0.1150 53.61u 0.1250 73.6u 0.1250 73.61u 0.2550 93.6u 0.2550 93.61u 0.3500)
-Vinn innsrc 0 pwl(0 0.1150 33.6u 0.1150 33.61u 0.3850 53.6u 0.3850 53.61u 0.3750 73.6u 0.3750 73.61u 0.2450 93.6u 0.2450 93.61u 0.1500)
+Vinp inpsrc 0 pwl(0 0.3850 30.4u 0.3850 30.41u 0.1150 50.4u 0.1150 50.41u 0.1250 70.4u 0.1250 70.41u 0.2550 90.4u 0.2550 90.41u 0.3500)
+Vinn innsrc 0 pwl(0 0.1150 30.4u 0.1150 30.41u 0.3850 50.4u 0.3850 50.41u 0.3750 70.4u 0.3750 70.41u 0.2450 90.4u 0.2450 90.41u 0.1500)
 Rinp inpsrc vinp 1k
 Rinn innsrc vinn 1k
 
@@ -42,7 +43,7 @@ Xdut vdd 0 vinp vinn vrefp vrefn vth vth ibias vtout clk rst_n test_mode
 .control
 set num_threads=1
 save vdd valid tvalid tdo code23 code22 code21 code20 code19 code18 code17 code16 code15 code14 code13 code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
-tran 20n 124.7u 0 20n uic
+tran 20n 121.5u 0 20n uic
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 set one = 1
 set zero = 0
@@ -54,8 +55,8 @@ echo "kb_loop g_in 1.0017" >> words.txt
 
 * WORDS FROM THE CODE REGISTER
 set names = ( known known_minus dc1 dc2 dc3 )
-compose reads values 44.6u 64.6u 84.6u 104.6u 124.6u
-compose pulses values 44u 64u 84u 104u 124u
+compose reads values 41.4u 61.4u 81.4u 101.4u 121.4u
+compose pulses values 40.8u 60.8u 80.8u 100.8u 120.8u
 let inputs = vector(5)
 let inputs[0] = 0.27
 let inputs[1] = -0.27

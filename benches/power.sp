@@ -13,7 +13,7 @@ Rth vtout vth 1k
 Cth vth 0 100f
 
 * CLOCK AND CONTROL
-* Preset ends at 3.6 us; conversion 2, the first one shown, runs from 23.6 to 43.6 us.
+* Conversion 2, the first one shown, runs from 20.4 to 40.4 us.
 Vclock clocksrc 0 pulse(0 {vdd} 0.4u 1n 1n 399n 800n)
 Rclock clocksrc clk 100
 Vreset resetsrc 0 pwl(0 0 0.1n 0 1u 0 1.001u {vdd})
@@ -38,9 +38,9 @@ Xdut vdd 0 vinp vinn vrefp vrefn vth vth ibias vtout clk rst_n test_mode
 .control
 set num_threads=1
 save vsupply#branch vdd
-tran 20n 43.6u 0 20n uic
-meas tran supply_current avg vsupply#branch from=23.6u to=43.6u
-meas tran supply_voltage avg v(vdd) from=23.6u to=43.6u
+tran 20n 40.4u 0 20n uic
+meas tran supply_current avg vsupply#branch from=20.4u to=40.4u
+meas tran supply_voltage avg v(vdd) from=20.4u to=40.4u
 let analog_uw = -1e6 * supply_current * supply_voltage
 echo "analog_uw = $&analog_uw"
 .endc

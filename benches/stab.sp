@@ -5,7 +5,7 @@ Vdd vdd 0 {vdd}
 Ibias vdd ibias 1u
 Rbias vdd ibias 10meg
 Vpreset preset 0 {vdd}
-Xbias vdd 0 ibias preset vcs vt vtout vb1 kb_bias
+Xbias vdd 0 ibias preset vrefn vcs vt vb1 kb_bias
 
 * DUT
 * The loop opens between the amplifier output vcs and the current-source gates vcg. The
@@ -14,21 +14,21 @@ Xbuf vdd 0 ip in op on vt vcs vcg ibias kb_buf
 Lbreak vcs vcg 1g
 Cinject vcg inject 1
 Vinject inject 0 dc 0 ac 1
-XMgp vdd vcs vdd vdd sg13_lv_pmos w=15u l=2u ng=3 as=1.7p ad=1.7p ps=14.04u pd=14.04u
-XMgn vdd vcs vdd vdd sg13_lv_pmos w=15u l=2u ng=3 as=1.7p ad=1.7p ps=14.04u pd=14.04u
+XMgp vdd vcs vdd vdd sg13_lv_pmos w=12.5u l=2u ng=5 as=0.85p ad=0.85p ps=7.38u pd=7.38u
+XMgn vdd vcs vdd vdd sg13_lv_pmos w=12.5u l=2u ng=5 as=0.85p ad=0.85p ps=7.38u pd=7.38u
 
 * LOAD AS IN PHI1
 XCsp op 0 cap_cmim w=8.11u l=8.11u m=5
 XCsn on 0 cap_cmim w=8.11u l=8.11u m=5
 XCfp op 0 cap_cmim w=8.11u l=8.11u m=8
 XCfn on 0 cap_cmim w=8.11u l=8.11u m=8
-Xcmp vdd 0 op on vtout vtout 0 d db kb_cmp
+Xcmp vdd 0 op on vt vt 0 d db kb_cmp
 Xmux vdd 0 vrefp vrefn d db vmp vmn kb_refmux
 Vrefp vrefp 0 1.0
 Vrefn vrefn 0 0.68
 
 * INPUT AT THE SERVO'S COMMON MODE
-Ecm cm 0 xbias.vicm1 0 1
+Ecm cm 0 xbias.vicm 0 1
 Rp cm ip 1k
 Rn cm in 1k
 
@@ -37,13 +37,13 @@ Rn cm in 1k
 * the capacitor network between vb1 and node i is replaced by its averaged model:
 *   icm(n+1) = a*icm(n) + (1 - a)*(Cs*(Vt - Vb1) + Cf*(2*Vt - VMcm))/(Cs + Cf),  a = (Ch + Cp)/(Ch + Cp + Cs + Cf)
 * a = 0.29 per 800 ns cycle is a 0.65 us time constant, and the result reaches node i half a
-* cycle late.
+* cycle late. The Cs bottom plates draw 2*Cs*f*(Vb1 - o + i) from vb1, a load of 0.8 MOhm.
 Vrun run 0 0
-Xbias2 vdd 0 ibias2 run vcs2 vt2 vtout2 vb12 kb_bias
+Xbias2 vdd 0 ibias2 run vrefn vcs2 vt2 vb12 kb_bias
 Ibias2 vdd ibias2 1u
 Rbias2 vdd ibias2 10meg
 Xbuf2 vdd 0 ip2 in2 op2 on2 vt2 vcs2 vcs2 ibias2 kb_buf
-XCvb1 vb12 0 cap_cmim w=25.8u l=25.8u
+Gload vb12 0 cur='1.25u*(v(vb12) - v(vt2) + v(icm2))'
 Lservo vb12 vb1model 1g
 Cservo vb1model injectservo 1
 Vservo injectservo 0 dc 0 ac 1

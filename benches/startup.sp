@@ -13,8 +13,9 @@ Rth vtout vth 1k
 Cth vth 0 100f
 
 * CLOCK AND CONTROL
-* Reset covers the ramp and is released one clock cycle after it, at 10.6 us. Preset ends at
-* the fourth rising edge after that, 13.2 us, where the first conversion starts.
+* Reset covers the ramp and is released one clock cycle after it, at 10.6 us. The first
+* conversion decides from 10.8 us, with preset held for its first eight cycles, and the
+* second starts at 30 us.
 Vclock clocksrc 0 pulse(0 {vdd} 0.4u 1n 1n 399n 800n)
 Rclock clocksrc clk 100
 Vreset resetsrc 0 pwl(0 0 10.6u 0 10.601u {vdd})
@@ -42,7 +43,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save xdut.op xdut.on xdut.vb1 xdut.ip xdut.in
-tran 20n 53.2u 0 20n uic
+tran 20n 50.1u 0 20n uic
 let ocm = (v(xdut.op) + v(xdut.on)) / 2
 let icm = (v(xdut.ip) + v(xdut.in)) / 2
 let vb1 = v(xdut.vb1)

@@ -33,7 +33,8 @@ Vvinn vinn 0 0.25
 Vinn in 0 0.25
 Von on 0 0.7
 Vvmn vmn 0 0.84
-Vvb1 vb1 0 0.9
+Vvb1 vb1 level 1m
+Vbottom xsc.cspb level 0
 Xsc vdd 0 vinp vinn ip in op on vb1 vmp vmn s_l s_lb s2_e s2_eb s2_l s2_lb
 + p1_e p1_eb p1_l p1_lb p2_e p2_eb p2_l p2_lb kb_sc
 
@@ -51,16 +52,18 @@ set num_threads=1
 * SAMPLE SWITCH, NODE I LEVELS
 alterparam on_s = 1
 reset
-dc vlevel 0 0.43 0.01
+dc vlevel 0 0.45 0.01
 let r_sample = 1m / abs(i(vin))
 let worst = vecmax(r_sample)
-echo "sample switch: $&worst Ohm worst from 0 to 0.43 V"
+echo "sample switch: $&worst Ohm worst from 0 to 0.45 V"
 set r1 = "$&worst"
 alterparam on_s = 0
 alterparam step_in = 0
 alterparam step_i = 1m
 
-* CS TOP PATH: I SIDE TO 0.43 V, O SIDE FROM 0.52 V
+* CS TOP PATH
+* Node i reaches 0.05 to 0.41 V and node o 0.36 to 0.85 V over the three corners (bufgain), so
+* the i side is read from 0 to 0.45 V and the o side from 0.3 to 1 V.
 alterparam on_s2e = 1
 reset
 alterparam on_p1e = 1
@@ -69,8 +72,8 @@ dc vlevel 0 1.0 0.01
 let i_path = abs(i(vip))
 let r_top_i = (v(ip) - v(xsc.cspt)) / i_path
 let r_top_o = (v(xsc.cspt) - v(op)) / i_path
-let worst_i = vecmax(r_top_i[0,43])
-let worst_o = vecmax(r_top_o[52,100])
+let worst_i = vecmax(r_top_i[0,45])
+let worst_o = vecmax(r_top_o[30,100])
 echo "Cs top to i: $&worst_i Ohm, Cs top to o: $&worst_o Ohm"
 set r2 = "$&worst_i"
 set r3 = "$&worst_o"
@@ -83,15 +86,15 @@ dc vlevel 0 1.0 0.01
 let i_path = abs(i(vip))
 let r_top_i = (v(ip) - v(xsc.cfpt)) / i_path
 let r_top_o = (v(xsc.cfpt) - v(op)) / i_path
-let worst_i = vecmax(r_top_i[0,43])
-let worst_o = vecmax(r_top_o[52,100])
+let worst_i = vecmax(r_top_i[0,45])
+let worst_o = vecmax(r_top_o[30,100])
 echo "Cf top to i: $&worst_i Ohm, Cf top to o: $&worst_o Ohm"
 set r4 = "$&worst_i"
 set r5 = "$&worst_o"
 alterparam on_p2e = 0
 alterparam on_p1e = 0
 
-* CF BOTTOM PATH: VM FROM 0.68 V, O FROM 0.52 V
+* CF BOTTOM PATH: VM FROM 0.68 V, O FROM 0.3 V
 alterparam on_p1l = 1
 reset
 alterparam on_p2l = 1
@@ -101,7 +104,7 @@ let i_path = abs(i(vvm))
 let r_bottom_vm = (v(vmp) - v(xsc.cfpb)) / i_path
 let r_bottom_o = (v(xsc.cfpb) - v(op)) / i_path
 let worst_vm = vecmax(r_bottom_vm[68,100])
-let worst_o = vecmax(r_bottom_o[52,100])
+let worst_o = vecmax(r_bottom_o[30,100])
 echo "Cf bottom to VM: $&worst_vm Ohm, Cf bottom to o: $&worst_o Ohm"
 set r6 = "$&worst_vm"
 set r7 = "$&worst_o"
@@ -111,7 +114,20 @@ let r_mux = 1m / abs(i(vrp))
 let worst_mux = vecmax(r_mux[68,100])
 echo "reference mux: $&worst_mux Ohm"
 set r8 = "$&worst_mux"
-let ron = max(max(max($r1, $r2), max($r3, $r4)), max(max($r5, $r6), max($r7, $r8)))
+alterparam on_p1l = 0
+alterparam on_p2l = 0
+
+* CS BOTTOM TO VB1
+* The bottom plate is held at the swept level and Vb1 1 mV above it. Vb1 settles between 0.32
+* and 0.86 V over the corners (bufgain), so the path is read from 0.2 to 0.95 V.
+alterparam on_p1l = 1
+reset
+dc vlevel 0 1.0 0.01
+let r_vb1 = 1m / abs(i(vbottom))
+let worst_vb1 = vecmax(r_vb1[20,95])
+echo "Cs bottom to Vb1: $&worst_vb1 Ohm"
+set r9 = "$&worst_vb1"
+let ron = max(max(max(max($r1, $r2), max($r3, $r4)), max(max($r5, $r6), max($r7, $r8))), $r9)
 
 let ron_kohm = ron / 1k
 echo "ron_kohm = $&ron_kohm"

@@ -8,15 +8,11 @@ XSinp vinp ip s_l s_lb vdd vss kb_sc_swi $ sample
 XSstp cspt ip s2_e s2_eb vdd vss kb_sc_swi $ Cs top to i
 XSsop op cspt p1_e p1_eb vdd vss kb_sc_tgt $ Cs top to o
 XMsbp cspb s2_l vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ Cs bottom to vss: 1.5 kOhm at 0 V
-XMsvp cspb p1_lb vb1 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ Cs bottom to vb1: Vsg 0.9 V, 2 kOhm
+XSsvp vb1 cspb p1_l p1_lb vdd vss kb_sc_tgo $ Cs bottom to vb1: Vb1 settles from 0.32 to 0.86 V over the corners, across the dead band
 XSfop op cfpt p1_e p1_eb vdd vss kb_sc_tgt $ Cf top to o
 XSfip cfpt ip p2_e p2_eb vdd vss kb_sc_swi $ Cf top to i
 XSfmp vmp cfpb p1_l p1_lb vdd vss kb_sc_tgo $ Cf bottom to VM
 XSfbp cfpb op p2_l p2_lb vdd vss kb_sc_tgo $ Cf bottom to o
-XWip ip vss cparasitic c=4f
-XWop op vss cparasitic c=6f
-XWcspt cspt vss cparasitic c=2f
-XWcfpt cfpt vss cparasitic c=2f
 
 * NEGATIVE SIDE
 XChn in vss cap_cmim w=8.11u l=8.11u m=5 $ 0.5 pF: holds X(n); kT/Ch is 129 uV differential
@@ -26,15 +22,11 @@ XSinn vinn in s_l s_lb vdd vss kb_sc_swi $ sample
 XSstn csnt in s2_e s2_eb vdd vss kb_sc_swi $ Cs top to i
 XSson on csnt p1_e p1_eb vdd vss kb_sc_tgt $ Cs top to o
 XMsbn csnb s2_l vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ Cs bottom to vss: 1.5 kOhm at 0 V
-XMsvn csnb p1_lb vb1 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ Cs bottom to vb1: Vsg 0.9 V, 2 kOhm
+XSsvn vb1 csnb p1_l p1_lb vdd vss kb_sc_tgo $ Cs bottom to vb1: Vb1 settles from 0.32 to 0.86 V over the corners, across the dead band
 XSfon on cfnt p1_e p1_eb vdd vss kb_sc_tgt $ Cf top to o
 XSfin cfnt in p2_e p2_eb vdd vss kb_sc_swi $ Cf top to i
 XSfmn vmn cfnb p1_l p1_lb vdd vss kb_sc_tgo $ Cf bottom to VM
 XSfbn cfnb on p2_l p2_lb vdd vss kb_sc_tgo $ Cf bottom to o
-XWin in vss cparasitic c=4f
-XWon on vss cparasitic c=6f
-XWcsnt csnt vss cparasitic c=2f
-XWcfnt cfnt vss cparasitic c=2f
 .ends kb_sc
 
 * SWITCHES
@@ -49,8 +41,8 @@ XMd b enb b vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $
 .ends kb_sc_swi
 
 .subckt kb_sc_tgt a b en enb vdd vss
-XMn a en b vss sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.52 to 0.84 V: both halves needed; Ron is flat in L from 0.3u to 0.5u
-XMp a enb b vdd sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice the NMOS width; 7 kOhm worst at 0.6 V ss_cold
+XMn a en b vss sg13_lv_nmos w=1.5u l=0.3u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ o spans 0.36 to 0.85 V over the corners: both halves needed
+XMp a enb b vdd sg13_lv_pmos w=3u l=0.3u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ twice the NMOS width; as narrow as 10 kOhm at ss_cold allows
 .ends kb_sc_tgt
 
 .subckt kb_sc_tgo a b en enb vdd vss

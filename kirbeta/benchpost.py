@@ -8,7 +8,7 @@ from kirbeta.measure import read_wrdata, settle_time
 
 # STARTUP
 RAMP_END = 10e-6     # s, end of the supply ramp
-LOOP_START = 13.2e-6  # s, first rising edge without preset
+FIRST_SAMPLE = 30e-6  # s, sample cycle of the second conversion
 PERIOD = 0.8e-6      # s, clock
 CYCLES = 25          # a conversion
 EARLY = 20e-9        # s, read before the rising edge, at the end of phi2
@@ -18,13 +18,13 @@ BANDS = {"ocm": 5e-3, "icm": 10e-3, "vb1": 16e-3}  # V
 def cycle_ends(start, stop):
     """End of phi2 in every clock cycle from start to stop, leaving out each sample cycle.
 
-    Cycles before LOOP_START (reset and preset) are all kept; node i then follows the input,
-    which is off the loop's level, and counts as not settled.
+    Cycles of the first conversion and of reset are all kept: in reset node i follows the
+    input, which is off the loop's level, and counts as not settled.
     """
     edges = np.arange(PERIOD / 2, stop + PERIOD / 2, PERIOD)
     edges = edges[(edges - EARLY > start) & (edges <= stop)]
-    cycle = np.round((edges - LOOP_START) / PERIOD).astype(int) - 1
-    keep = (edges <= LOOP_START) | (cycle % CYCLES != 0)
+    cycle = np.round((edges - FIRST_SAMPLE) / PERIOD).astype(int) - 1
+    keep = (edges <= FIRST_SAMPLE) | (cycle % CYCLES != 0)
     return edges[keep] - EARLY
 
 
@@ -33,8 +33,8 @@ def startup(folder):
     if data.names != list(BANDS):
         raise ValueError(f"startup.dat holds {data.names}, expected {list(BANDS)}")
     time = data.scale
-    if time[-1] < LOOP_START + 2 * CYCLES * PERIOD:
-        raise ValueError(f"startup.dat ends at {time[-1]:.3g} s, before two conversions have run")
+    if time[-1] < FIRST_SAMPLE + CYCLES * PERIOD:
+        raise ValueError(f"startup.dat ends at {time[-1]:.3g} s, before the second conversion has run")
     reads = cycle_ends(RAMP_END - PERIOD, time[-1])
     settle = {}
     for name, values in zip(data.names, data.vectors):

@@ -3,8 +3,8 @@
 `timescale 1ns / 1ps
 
 module kb_ctrl #(
-    parameter int PRESET = 4,  // cycles of preset after reset, 1 or more
-    parameter int SKIP   = 1   // conversions hidden after preset
+    parameter int PRESET = 8,  // cycles of preset after reset, 1 or more
+    parameter int SKIP   = 1   // conversions hidden after reset
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -34,17 +34,16 @@ module kb_ctrl #(
     logic last_cycle, finished, settled, decide_next, deciding;
 
     assign last_cycle  = (cycle == 5'(LAST));
-    assign finished    = last_cycle && !preset;
+    assign finished    = last_cycle;
     assign settled     = (skipped == SKIP_BITS'(SKIP));
-    assign decide_next = !preset && !last_cycle;
+    assign decide_next = !last_cycle;
     assign deciding    = (cycle != 5'd0);
 
     // CYCLE COUNT
-    // The count holds at 0 through reset and preset, so the rising edge that ends preset
-    // starts cycle 0 of the first conversion. Reset and preset park the loop in sample,
-    // so node i follows the input and the follower's gate is never left floating.
-    // Preset lasts PRESET rising edges from the release of reset, however short the
-    // reset was, so the level servo always gets the same time on its preset path.
+    // Reset parks the loop in sample, so node i follows the input and the follower's gate is
+    // never left floating; the first rising edge after reset starts cycle 1. Preset lasts
+    // PRESET rising edges from the release of reset, however short the reset was, while the
+    // loop already runs, so the level servo's preset path sees the real load of the Cs plates.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             preset  <= 1'b1;
@@ -57,7 +56,7 @@ module kb_ctrl #(
                 held <= held + 1'b1;
             if (held == PRESET_BITS'(PRESET - 1))
                 preset <= 1'b0;
-            ph_s   <= preset || last_cycle;
+            ph_s   <= last_cycle;
             cycle  <= decide_next ? cycle + 5'd1 : 5'd0;
             if (finished && !settled)
                 skipped <= skipped + 1'b1;

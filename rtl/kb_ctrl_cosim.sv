@@ -7,7 +7,7 @@
 // the first node of each list is bit 3 of din and bit 31 of dout.
 // The shim passes at most 32 bits a port, so dout must not grow.
 module kb_ctrl_cosim #(
-    parameter int PRESET = 4,
+    parameter int PRESET = 8,
     parameter int SKIP   = 1
 ) (
     input  logic [3:0]  din,  // {test_mode, rst_n, cmp, clk}

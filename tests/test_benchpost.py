@@ -9,8 +9,9 @@ FIGURE = re.compile(r"^settle_us = (\S+)$", re.M)
 
 
 FINAL = {"ocm": 0.66, "icm": 0.2, "vb1": 0.6}
-STOP = 53.2e-6
-LOOP_START = 13.2e-6
+STOP = 50.1e-6
+LOOP_START = 10.8e-6
+FIRST_SAMPLE = 30e-6
 
 
 def write_startup(folder, time, vectors, header="time ocm icm vb1"):
@@ -39,9 +40,9 @@ def record(taus, start=10e-6):
 
 
 def sample_cycles(time):
-    """True in cycle 0 of every conversion after preset, when node i follows the input."""
-    phase = (time - LOOP_START) % 20e-6
-    return (time >= LOOP_START) & (phase < 0.8e-6)
+    """True in cycle 0 of every conversion after the first, when node i follows the input."""
+    phase = (time - FIRST_SAMPLE) % 20e-6
+    return (time >= FIRST_SAMPLE) & (phase < 0.8e-6)
 
 
 def test_startup_known_settling_time(tmp_path, capsys):
@@ -109,7 +110,7 @@ def test_startup_wrong_vectors_fail(tmp_path):
 
 def test_startup_short_run_fails(tmp_path):
     time, vectors = record({name: 1e-6 for name in FINAL})
-    keep = time < 40e-6
+    keep = time < 45e-6
     write_startup(tmp_path, time[keep], {name: values[keep] for name, values in vectors.items()})
     with pytest.raises(ValueError):
         benchpost.startup(tmp_path)
@@ -117,7 +118,7 @@ def test_startup_short_run_fails(tmp_path):
 
 def test_startup_unsettled_end_fails(tmp_path):
     time, vectors = record({name: 1e-6 for name in FINAL})
-    vectors["vb1"] += 0.05 * (time > 52.5e-6)
+    vectors["vb1"] += 0.05 * (time > 49.5e-6)
     write_startup(tmp_path, time, vectors)
     with pytest.raises(ValueError):
         benchpost.startup(tmp_path)

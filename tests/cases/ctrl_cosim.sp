@@ -1,26 +1,27 @@
 kb_ctrl in d_cosim: phases, code and test stream through bridges
 
 * STIMULUS
-* Reset ends at 1 us and preset at the fourth rising edge, 3.6 us, so conversion c starts at
-* 3.6 us + (c - 1) * 20 us. cmp carries 0xd05a6b, b1 first, in conversion 3 and its
-* complement in conversion 4, changing 50 ns after each rising edge.
+* Reset ends at 1 us and the first conversion decides from the next rising edge, so conversion
+* c > 1 starts at 20.4 us + (c - 2) * 20 us; preset ends at the eighth rising edge, 6.8 us.
+* cmp carries 0xd05a6b, b1 first, in conversion 3 and its complement in conversion 4,
+* changing 50 ns after each rising edge.
 vclk clk_src 0 PULSE(0 1.2 0.4u 1n 1n 399n 800n)
 * The corner at 0.1 ns keeps the first time step short: d_cosim then reports the reset
 * outputs within its 1 ns delay instead of warning about an output in the past.
 vrst rst_src 0 PWL(0 0 0.1n 0 1.0u 0 1.001u 1.2)
 vtm tm_src 0 1.2
 vcmp cmp_src 0 PWL(
-+ 0 0  44.45u 0  44.451u 1.2  46.05u 1.2  46.051u 0  46.85u 0
-+ 46.851u 1.2  47.65u 1.2  47.651u 0  51.65u 0  51.651u 1.2  52.45u 1.2
-+ 52.451u 0  53.25u 0  53.251u 1.2  54.85u 1.2  54.851u 0  55.65u 0
-+ 55.651u 1.2  56.45u 1.2  56.451u 0  58.05u 0  58.051u 1.2  59.65u 1.2
-+ 59.651u 0  60.45u 0  60.451u 1.2  61.25u 1.2  61.251u 0  62.05u 0
-+ 62.051u 1.2  64.45u 1.2  64.451u 0  66.05u 0  66.051u 1.2  66.85u 1.2
-+ 66.851u 0  67.65u 0  67.651u 1.2  71.65u 1.2  71.651u 0  72.45u 0
-+ 72.451u 1.2  73.25u 1.2  73.251u 0  74.85u 0  74.851u 1.2  75.65u 1.2
-+ 75.651u 0  76.45u 0  76.451u 1.2  78.05u 1.2  78.051u 0  79.65u 0
-+ 79.651u 1.2  80.45u 1.2  80.451u 0  81.25u 0  81.251u 1.2  82.05u 1.2
-+ 82.051u 0)
++ 0 0  41.25u 0  41.251u 1.2  42.85u 1.2  42.851u 0  43.65u 0
++ 43.651u 1.2  44.45u 1.2  44.451u 0  48.45u 0  48.451u 1.2  49.25u 1.2
++ 49.251u 0  50.05u 0  50.051u 1.2  51.65u 1.2  51.651u 0  52.45u 0
++ 52.451u 1.2  53.25u 1.2  53.251u 0  54.85u 0  54.851u 1.2  56.45u 1.2
++ 56.451u 0  57.25u 0  57.251u 1.2  58.05u 1.2  58.051u 0  58.85u 0
++ 58.851u 1.2  61.25u 1.2  61.251u 0  62.85u 0  62.851u 1.2  63.65u 1.2
++ 63.651u 0  64.45u 0  64.451u 1.2  68.45u 1.2  68.451u 0  69.25u 0
++ 69.251u 1.2  70.05u 1.2  70.051u 0  71.65u 0  71.651u 1.2  72.45u 1.2
++ 72.451u 0  73.25u 0  73.251u 1.2  74.85u 1.2  74.851u 0  76.45u 0
++ 76.451u 1.2  77.25u 1.2  77.251u 0  78.05u 0  78.051u 1.2  78.85u 1.2
++ 78.851u 0)
 
 * source impedance and input load
 rclk clk_src clk 1k
@@ -66,28 +67,28 @@ cstb stb_en 0 10f
 
 .control
 set num_threads=1
-tran 100n 84.4u
+tran 100n 81.2u
 
-* phases over conversion 2 (starts at 23.6 us)
-meas tran ph_1_cycle0_high find v(ph_1) at=23.8u
-meas tran ph_1_cycle1_high find v(ph_1) at=24.6u
-meas tran ph_1_cycle1_low find v(ph_1) at=25u
-meas tran ph_1_cycle24_high find v(ph_1) at=43u
-meas tran ph_1_cycle24_low find v(ph_1) at=43.4u
-meas tran ph_2_cycle1_low find v(ph_2) at=25u
-meas tran ph_2_cycle0_low find v(ph_2) at=24.2u
-meas tran ph_s_cycle0 find v(ph_s) at=24.2u
-meas tran ph_s_cycle1 find v(ph_s) at=24.6u
-meas tran stb_en_cycle5_high find v(stb_en) at=27.8u
+* phases over conversion 2 (starts at 20.4 us)
+meas tran ph_1_cycle0_high find v(ph_1) at=20.6u
+meas tran ph_1_cycle1_high find v(ph_1) at=21.4u
+meas tran ph_1_cycle1_low find v(ph_1) at=21.8u
+meas tran ph_1_cycle24_high find v(ph_1) at=39.8u
+meas tran ph_1_cycle24_low find v(ph_1) at=40.2u
+meas tran ph_2_cycle1_low find v(ph_2) at=21.8u
+meas tran ph_2_cycle0_low find v(ph_2) at=21u
+meas tran ph_s_cycle0 find v(ph_s) at=21u
+meas tran ph_s_cycle1 find v(ph_s) at=21.4u
+meas tran stb_en_cycle5_high find v(stb_en) at=24.6u
 meas tran preset_start find v(preset) at=10n
 meas tran preset_in_reset find v(preset) at=0.9u
-meas tran preset_held find v(preset) at=3.3u
-meas tran preset_running find v(preset) at=4u
-meas tran ph_1_avg avg v(ph_1) from=23.6u to=43.6u
-meas tran ph_2_avg avg v(ph_2) from=23.6u to=43.6u
-meas tran ph_1_rise_delay trig v(clk) val=0.6 rise=1 td=26.7u targ v(ph_1) val=0.6 rise=1 td=26.7u
-meas tran ph_1_fall_delay trig v(clk) val=0.6 fall=1 td=26.7u targ v(ph_1) val=0.6 fall=1 td=26.7u
-meas tran ph_2_rise_delay trig v(clk) val=0.6 fall=1 td=26.7u targ v(ph_2) val=0.6 rise=1 td=26.7u
+meas tran preset_held find v(preset) at=6.4u
+meas tran preset_running find v(preset) at=7.2u
+meas tran ph_1_avg avg v(ph_1) from=20.4u to=40.4u
+meas tran ph_2_avg avg v(ph_2) from=20.4u to=40.4u
+meas tran ph_1_rise_delay trig v(clk) val=0.6 rise=1 td=23.5u targ v(ph_1) val=0.6 rise=1 td=23.5u
+meas tran ph_1_fall_delay trig v(clk) val=0.6 fall=1 td=23.5u targ v(ph_1) val=0.6 fall=1 td=23.5u
+meas tran ph_2_rise_delay trig v(clk) val=0.6 fall=1 td=23.5u targ v(ph_2) val=0.6 rise=1 td=23.5u
 echo ph_1_cycle0_high = $&ph_1_cycle0_high
 echo ph_1_cycle1_high = $&ph_1_cycle1_high
 echo ph_1_cycle1_low = $&ph_1_cycle1_low
@@ -108,11 +109,11 @@ echo ph_1_rise_delay = $&ph_1_rise_delay
 echo ph_1_fall_delay = $&ph_1_fall_delay
 echo ph_2_rise_delay = $&ph_2_rise_delay
 
-* valid and code: conversion 1 hidden at 24 us, conversion 3 at 64 us, conversion 4 at 84 us
-meas tran valid_guard find v(valid) at=24u
-meas tran valid_first find v(valid) at=64u
-meas tran valid_after find v(valid) at=64.8u
-meas tran valid_second find v(valid) at=84u
+* valid and code: conversion 1 hidden at 20.8 us, conversion 3 at 60.8 us, conversion 4 at 80.8 us
+meas tran valid_guard find v(valid) at=20.8u
+meas tran valid_first find v(valid) at=60.8u
+meas tran valid_after find v(valid) at=61.6u
+meas tran valid_second find v(valid) at=80.8u
 echo valid_guard = $&valid_guard
 echo valid_first = $&valid_first
 echo valid_after = $&valid_after
@@ -120,20 +121,20 @@ echo valid_second = $&valid_second
 
 foreach bit 23 22 21 20 19 18 17 16 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
   let level = -1
-  meas tran level find v(code$bit) at=24u
+  meas tran level find v(code$bit) at=20.8u
   echo code_guard_$bit = $&level
   let level = -1
-  meas tran level find v(code$bit) at=64u
+  meas tran level find v(code$bit) at=60.8u
   echo code_first_$bit = $&level
   let level = -1
-  meas tran level find v(code$bit) at=84u
+  meas tran level find v(code$bit) at=80.8u
   echo code_second_$bit = $&level
 end
 
-* test stream of conversion 3, cycle k of conversion 4 at 64 us + k * 0.8 us
-meas tran tvalid_cycle0 find v(tvalid) at=64u
+* test stream of conversion 3, cycle k of conversion 4 at 60.8 us + k * 0.8 us
+meas tran tvalid_cycle0 find v(tvalid) at=60.8u
 echo tvalid_cycle0 = $&tvalid_cycle0
-let t = 64.8u
+let t = 61.6u
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
   let level = -1
   meas tran level find v(tvalid) at=$&t

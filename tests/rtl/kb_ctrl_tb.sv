@@ -5,7 +5,7 @@
 module kb_ctrl_tb;
 
     localparam int HALF = 400;     // ns, 1.25 MHz clock
-    localparam int PRESET = 4;     // defaults of kb_ctrl
+    localparam int PRESET = 8;     // defaults of kb_ctrl
     localparam int SKIP = 1;
     localparam int RUN_A = SKIP + 6;  // conversions before the mid-run reset
     localparam int RUN_B = 5;      // conversions after it
@@ -117,6 +117,7 @@ module kb_ctrl_tb;
     // Bit 23 of a pattern is b1, the decision of cycle 1.
     logic [23:0] pattern [0:63];
     int conversion;               // 1 for the first conversion after reset
+    int edges;                    // rising edges since the release of reset
     logic [23:0] expect_code, expect_code_fast;
     bit expect_valid, expect_valid_fast;
     bit frame;                    // test frame expected in this conversion
@@ -131,6 +132,7 @@ module kb_ctrl_tb;
 
     task automatic restart_reference();
         conversion = 0;
+        edges = 0;
         expect_code = '0;
         expect_code_fast = '0;
         expect_valid = 0;
@@ -141,7 +143,8 @@ module kb_ctrl_tb;
 
     // One conversion: 25 cycles, cmp set 50 ns into each cycle, checks at the middle of
     // each half. tm_cycle is the cycle at whose middle test_mode is driven to tm_level
-    // (-1 for none).
+    // (-1 for none). The first conversion after reset starts at cycle 1, because reset
+    // itself holds the loop in sample.
     task automatic convert(input int tm_cycle, input bit tm_level);
         logic [23:0] bits, previous;
         bit settled, settled_fast;
@@ -151,8 +154,9 @@ module kb_ctrl_tb;
         settled = (conversion - 1) > SKIP;
         settled_fast = (conversion - 1) > 0;
 
-        for (int k = 0; k <= 24; k++) begin
+        for (int k = (conversion == 1) ? 1 : 0; k <= 24; k++) begin
             @(posedge clk);
+            edges++;
 
             // reference at the edge that starts cycle k
             if (k == 0) begin
@@ -185,7 +189,9 @@ module kb_ctrl_tb;
             check(ph_1 == (k >= 1), $sformatf("ph_1 in cycle %0d (high half)", k));
             check(ph_2 == 1'b0, $sformatf("ph_2 in cycle %0d (high half)", k));
             check(stb_en == ph_1, $sformatf("stb_en in cycle %0d (high half)", k));
-            check(preset == 1'b0, "preset after the first conversion start");
+            check(preset == (edges < PRESET),
+                  $sformatf("preset %b after %0d rising edges", preset, edges));
+            check(preset_fast == preset, "preset independent of SKIP");
             check(valid == expect_valid,
                   $sformatf("valid in cycle %0d of conversion %0d", k, conversion));
             check(code == expect_code,
@@ -223,23 +229,6 @@ module kb_ctrl_tb;
         end
     endtask
 
-    // PRESET
-    // Preset stays high, with the loop parked in sample, for PRESET rising edges after
-    // the release of reset; the edge that ends it starts the first conversion.
-    task automatic hold_preset();
-        for (int k = 1; k < PRESET; k++) begin
-            @(posedge clk);
-            #(HALF / 2);
-            check(preset == 1'b1, $sformatf("preset in its cycle %0d", k));
-            check(preset_fast == 1'b1, $sformatf("SKIP=0 preset in its cycle %0d", k));
-            check(ph_s == 1'b1 && ph_1 == 1'b0 && ph_2 == 1'b0,
-                  $sformatf("loop parked in sample in preset cycle %0d", k));
-            check(valid == 1'b0 && tvalid == 1'b0, "no valid or test frame in preset");
-            #(HALF);
-            check(ph_2 == 1'b0, $sformatf("no phi2 in preset cycle %0d", k));
-        end
-    endtask
-
     // SEQUENCE
     initial begin
         $timeformat(-9, 0, " ns", 0);
@@ -258,8 +247,7 @@ module kb_ctrl_tb;
         rst_n = 1'b1;
         #1;
         check_known("after reset release");
-        check(preset == 1'b1, "preset held until the first conversion");
-        hold_preset();
+        check(preset == 1'b1, "preset held until the first rising edge");
 
         repeat (SKIP + 1) convert(-1, 0);
         check(valid_pulses == 0 && code == 0, "no valid and no code in the guard");
@@ -293,7 +281,6 @@ module kb_ctrl_tb;
         rst_n = 1'b1;
         #1;
         check_known("after the second reset release");
-        hold_preset();
 
         // the guard applies again after reset
         restart_reference();

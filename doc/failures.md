@@ -84,3 +84,70 @@ conversion at ss_cold starts with eight ones, so the loop leaves its range from 
 beta reads 1.935 and the errors are 50 to 70 LSB. At ff_hot beta reads 1.690 and the errors are 2.6 to
 4.1 LSB with the loop constants fitted at tt. These rows stay open for the next release, which closes
 the corners.
+
+## Mirror ratio over the corners
+
+The first cut of the new bias mirror used a 0.41 um wide unit device, and its copy of the 1 uA
+bias came out at 0.42 to 0.57 uA over the corners (bufgain, operating point), from the narrow-width
+effect. Equal-width devices in weak inversion fixed the ratio. The unit's drain sits higher than the
+input diode's and still lifts the copy by about a third at L = 4 um.
+
+## Vb1 sink in triode at ff_hot
+
+A 0.2u/4u sink on Vb1 was in strong inversion and kept -9.6 mV of margin at ff_hot (bufgain). A wider
+device at the same length brought the margin above 55 mV.
+
+## Level servo unstable after the level change
+
+With node i's common mode set from vrefn and the standing Vb1 load removed, the servo's phase
+margin was -15 to +8 degrees at the three corners (stab). Vb1 now has a pole of its own, 2 pF against
+the 0.8 MOhm that the switched Cs bottom plates present. A 1.5 MOhm resistor in series with the
+servo capacitor puts a zero on that pole, and a smaller servo tail lowers the crossover.
+
+## Cs bottom switch in the dead band
+
+With Vb1 between 0.3 and 0.87 V over the corners, the lone short PMOS from Vb1 to the Cs bottom
+plate read 54 kOhm at ss_cold in the 0.45 to 0.6 V dead band (switches). It is now the long-channel
+transmission gate of the Cf bottom plates.
+
+## Clock generator: bias line steps and time steps
+
+The first current-starved delays took their mirror legs (1u/4u) straight from the bias diode. Each
+ramp's start and end stepped the bias line by up to 24 mV through the legs' channel charge (clkgen,
+tt). The legs are now 0.5u/2u on a local node behind 500 kOhm and 100 fF, which leaves about 1 mV.
+A 2 fF kick capacitor from the strobe onto the phi1 ramp, and a strong feedback device that snapped
+the phi1 ramp, each stopped ngspice with "timestep too small" (clkgen, tt); both were removed, and a
+second sense stage now feeds the strobe gate.
+
+## Start-up with a parked loop
+
+With preset tying the servo output to the unit diode while the loop waited in sample, the pass
+device gave the wrong current, because Vb1's load is the switched Cs bottom plates, which do not
+switch in sample. After release the 12 nA servo slewed its 2 pF at about 6 mV/us, and 20 us after
+preset Vb1 was at 0.25 to 0.29 V against a settled 0.635 V at tt (bufsettle read 4.72 mV). The loop
+now runs while preset is high, so the plates load Vb1 as in operation.
+
+## Layout: buried layer and latch-up rules
+
+The KLayout deck grows a buried layer under any n-well wider than 3 um. Follower wells of 3.9 to
+4.2 um beside the tap cell's own buried layer left slivers under 1 um (NBL.a). The follower wells are
+now 2 um wide with the tap above the finger, and a wide well reaches 1.3 um past its taps. The far
+fingers of the current sources sat more than 20 um from the well's only tap (LU.a), so each long
+well has a second tap. Both were found by `signoff run` on the core's configuration.
+
+## Layout: bent sense resistors
+
+The first sense resistors were rhigh with 31 bends. LVS counts each bend as 2w plus the spacing,
+the kit's model less, so a resistor that LVS read as 368 um simulated 4.3% low after extraction.
+They are now 20 straight stripes joined in Metal1; LVS merges them into one 368 um resistor, and
+the extracted one simulates 0.5% high from the extra contact heads.
+
+## Layout: parasitics on node i and the top plates
+
+The first array routed the top plates on long Metal2 to Metal4 tracks between the rows, and the
+extracted capacitance was 65 to 73 fF on node i and 66 to 84 fF on the moving top plates, with
+7.9 fF between the two sides' node i. Each side now has its own exactly centred group of units,
+top plates strapped on TopMetal1 and leaving the array once on TopMetal2, and the two sides are
+drawn as mirror images: node i is 29.9 fF, the Cs top plate 23.8 fF and the Cf top plate 36.1 fF
+a side, equal between the sides to 0.01 fF. This is still far above the 20 fF planned for node i
+and the moving plates together, about 16 fF of it to substrate on node i and the Cf top plate.
