@@ -69,7 +69,7 @@ Xsc vdd 0 vinp vinn ip in op on vb1 vmp vmn s_l s_lb s2_e s2_eb s2_l s2_lb
 + p1_e p1_eb p1_l p1_lb p2_e p2_eb p2_l p2_lb kb_sc
 Xcmp vdd 0 op on vth vth stb d db kb_cmp
 Xmux vdd 0 vrefp vrefn d db vmp vmn kb_refmux
-Xclk vdd 0 ph_s ph_1 ph_2 ph_1 ibias s_l s_lb s2_e s2_eb s2_l s2_lb
+Xclk vdd 0 ph_s ph_1 ph_2 ph_1 s_l s_lb s2_e s2_eb s2_l s2_lb
 + p1_e p1_eb p1_l p1_lb p2_e p2_eb p2_l p2_lb stb kb_clkgen
 
 .control

@@ -2,9 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work started, and a second review of the plan added three
-cases (C1 to C3). Each finding is kept below with its failing case, its severity, the fix, and the
-testbench or run that covers it. Where the cover comes in a later release, the row says so and the
-item stands in ``signoff/pending``.
+cases (C1 to C3). The first release was reviewed in turn (R13 to R21). Each finding is kept below
+with its failing case, its severity, the fix, and the testbench or run that covers it. Where the fix
+is not complete, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -106,3 +106,69 @@ item stands in ``signoff/pending``.
      - New output ``vtout``, a second replica follower; benches drive ``vthp`` and ``vthn``
        from it through 1 kOhm.
      - Every testbench of the whole converter.
+   * - R13
+     - The level plan does not close at 1.08 V, ss, 0 C: node i's common mode came from 1 uA
+       through rhigh, Vb1 had to reach vdd and the current sources kept -16.5 mV of margin.
+     - breaks every row at ss_cold
+     - Node i's common mode is set at vrefn/3 by three equal rhigh segments, so Vb1 settles
+       between about 0.3 V (ff_hot) and 0.87 V (ss_cold); the standing Vb1 load is gone, the Cs
+       bottom plate reaches Vb1 through a long-channel transmission gate, and the servo has a zero
+       on the new Vb1 pole.
+     - ``bufgain`` (margins of the buffer, the servo and the Vb1 driver at their settled point),
+       ``stab``, ``switches``; the level table in ``doc/design.md``.
+   * - R14
+     - The preset did not reach the loop's level after a short reset, and ``startup`` held reset
+       for 40 us and timed only the output common mode.
+     - breaks function at ss_cold; hides start-up
+     - The controller holds ``preset`` for eight cycles after reset, however short the reset, while
+       the loop already runs; ``startup`` releases a one-cycle reset after a 10 us ramp and times
+       Vb1, node i's common mode and the output common mode against the last conversion. Not met:
+       three attempts are recorded in ``doc/failures.md`` and the row stays pending.
+     - ``startup``; ``tests/rtl`` (preset count, hidden conversion).
+   * - R15
+     - The 13 mV drift after phi2 at ff_hot was leakage into a hold node pushed to ground.
+     - breaks buffer_settling at ff_hot
+     - Node i now sits near 0.23 V at every corner; the leakage into it at ff_hot is listed device
+       by device in ``doc/design.md`` (the dummies' gate current dominates).
+     - ``bufsettle`` at ff_hot; ``leakage`` bench (design, no row).
+   * - R16
+     - ``bufsettle`` ran on the preset level and ``switches`` swept the plan's ranges, not the
+       loop's.
+     - hides failures at corners
+     - ``bufsettle`` lets the loop run 25 cycles with the servo free before the measured step;
+       ``switches`` sweeps node i from 0 to 0.45 V, node o from 0.3 to 1.0 V and Vb1 from 0.2 to
+       0.95 V at every corner, a superset of the loop's range in the level table.
+     - ``bufsettle``, ``switches``.
+   * - R17
+     - Half of the analog power was overhead (20.8 uW).
+     - breaks power
+     - Standing Vb1 load removed, one replica for both Vt outputs, units nearer their nominal
+       current. The analog macro still draws more than the 10 uW aimed at (see ``power``), and the
+       lean clock generator that was to save about 1 uA was withdrawn (``doc/failures.md``).
+     - ``power`` (``analog_uw``).
+   * - R18
+     - CI took 73 minutes on 8 cores and about 265 core-minutes.
+     - blocks landing on a 2-core machine
+     - ``xtrtol=7`` for every bench, one hidden conversion instead of two, a coarse and fine
+       staircase in ``cmp``; ``.ci/run`` prints its wall and CPU time. The lean clock generator was
+       withdrawn, so the whole run still exceeds 120 core-minutes.
+     - ``.ci/run`` output; iteration counts in ``doc/design.md``.
+   * - R19
+     - The decoder's moving parasitics were 2.6 times the plan's budget.
+     - breaks dc_error at corners
+     - Smaller o-side top-plate switches; the loop constants are fitted once at tt on the extracted
+       core (``make loopfit``) and used at every corner. The drawn array still carries about three
+       times the planned 20 fF (``doc/failures.md``).
+     - ``dc`` and ``conv`` at the three corners.
+   * - R20
+     - The bit-order check refused good dies at low beta with a threshold offset.
+     - breaks calibration on good dies
+     - The first four decisions must be one of the patterns that the map equation gives for the
+       known input over beta 1.40 to 1.80 and thresholds within +-25 mV.
+     - ``tests/test_estimate.py`` (grid of beta and threshold, reversed sets over the same grid).
+   * - R21
+     - The planted buffer fault was not a fault of the row it names.
+     - test coverage
+     - Kept as the listed miss (one follower's wells on vdd, 0.897 at tt); a second fault taps both
+       followers' wells to vdd in the layout and drops the gain to 0.806 at tt.
+     - ``follower_bulk_vdd`` (listed miss) and ``followers_bulk_vdd`` faults on ``buffer_gain``.

@@ -1,112 +1,154 @@
-.subckt kb_clkgen vdd vss ph_s ph_1 ph_2 stb_en ibias s_l s_lb s2_e s2_eb s2_l s2_lb p1_e p1_eb p1_l p1_lb p2_e p2_eb p2_l p2_lb stb
+.subckt kb_clkgen vdd vss ph_s ph_1 ph_2 stb_en s_l s_lb s2_e s2_eb s2_l s2_lb p1_e p1_eb p1_l p1_lb p2_e p2_eb p2_l p2_lb stb
 
 * GATES
+.subckt kb_clkgen_inv a y vdd vss
+XMP y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ W=1u: twice the NMOS for equal edges into a few fF
+XMN y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ W=0.5u: internal nodes only
+.ends kb_clkgen_inv
+
 .subckt kb_clkgen_drv a y vdd vss
 XMP y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ W=2u: 30 fF of switch gates in about 0.3 ns at ss_cold
 XMN y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half the PMOS width for equal edges
 .ends kb_clkgen_drv
 
-* y rises a few ns after a rises and falls with it. A mirror leg discharges x, so the delay
-* follows the bias current.
-.subckt kb_clkgen_late a y bias vdd vss cx=1.14u
-XMP x a vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ recharges x in about 0.1 ns
-XMN x a m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch: negligible drop at 1 uA
-XMI m bias vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ W/L of the bias diode (8u/4u, two in parallel): 1 uA
-XC x vss cap_cmim w={cx} l={cx} $ 2 fF at the smallest MIM, about as much again from the gates on x
-XSP y x vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ L=0.3u: small crowbar current on the ramp, 2 fF on x
-XSN y x vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XSP, strong enough to close the late switch with the early one
+* Slow edges come out of the delays: a long channel keeps the crowbar current near 1 uA.
+.subckt kb_clkgen_slowinv a y vdd vss
+XMP y a vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ L=2u: limits crowbar current on a 20 ns edge
+XMN y a vss vss sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ L=2u, minimum W: trip point near mid-supply
+.ends kb_clkgen_slowinv
+
+.subckt kb_clkgen_slowinvhigh a y vdd vss
+XMP y a vdd vdd sg13_lv_pmos w=0.9u l=2u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ three times the slow inverter's pull-up: trips near 0.6 of the supply
+XMN y a vss vss sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as kb_clkgen_slowinv
+.ends kb_clkgen_slowinvhigh
+
+.subckt kb_clkgen_nand2 a b y vdd vss
+XMPA y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as the inverter's pull-up
+XMPB y b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as XMPA
+XMNA y a m vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series pair at twice the inverter's width
+XMNB m b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as XMNA
+.ends kb_clkgen_nand2
+
+.subckt kb_clkgen_nor2 a b y vdd vss
+XMPA m a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair at twice the inverter's width
+XMPB y b m vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as XMPA
+XMNA y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same as the inverter's pull-down
+XMNB y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same as XMNA
+.ends kb_clkgen_nor2
+
+.subckt kb_clkgen_nand3 a b c y vdd vss
+XMPA y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as the inverter's pull-up
+XMPB y b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as XMPA
+XMPC y c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as XMPA
+XMNA y a m1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ series stack at three times the inverter's width
+XMNB m1 b m2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ same as XMNA
+XMNC m2 c vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ same as XMNA
+.ends kb_clkgen_nand3
+
+* y = not((a or b) and c)
+.subckt kb_clkgen_oai21 a b c y vdd vss
+XMPA m a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series with XMPB: twice the inverter's width
+XMPB y b m vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as XMPA
+XMPC y c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ single pull-up, inverter size
+XMNA y a n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ in series with XMNC: twice the inverter's width
+XMNB y b n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as XMNA
+XMNC n c vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as XMNA
+.ends kb_clkgen_oai21
+
+* DELAYS
+* c follows en, but rises only after the RC of n has passed the slow inverter's trip point.
+.subckt kb_clkgen_close en c vdd vss
+XI1 en enb vdd vss kb_clkgen_inv
+XMP r enb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ a few kOhm, negligible beside the resistor
+XR n r vss rhigh w=0.5u l=130u $ 384 kOhm with 50 fF: gap 20 ns at tt, 30 ns at ss_cold, 12 ns at ff_hot (clkgen bench)
+XMN n enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ W=1u: discharges the 50 fF in well under 1 ns
+XC n vss cap_cmim w=5.8u l=5.8u $ 50 fF
+XI2 n nb vdd vss kb_clkgen_slowinv
+XI3 nb g vdd vss kb_clkgen_inv
+XG en g cb vdd vss kb_clkgen_nand2
+XI4 cb c vdd vss kb_clkgen_inv
+.ends kb_clkgen_close
+
+* As kb_clkgen_close, with w falling partway through the gap: a low-threshold inverter on n trips
+* near 0.4 V, and the slow inverter here trips high, so w leads c by a few ns at every corner.
+.subckt kb_clkgen_closetap en c w vdd vss
+XI1 en enb vdd vss kb_clkgen_inv
+XMP r enb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ a few kOhm, negligible beside the resistor
+XR n r vss rhigh w=0.5u l=130u $ as kb_clkgen_close
+XMN n enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as kb_clkgen_close
+XC n vss cap_cmim w=5.8u l=5.8u $ 50 fF
+XI2 n nb vdd vss kb_clkgen_slowinvhigh
+XI3 nb g vdd vss kb_clkgen_inv
+XG en g cb vdd vss kb_clkgen_nand2
+XI4 cb c vdd vss kb_clkgen_inv
+XMWP w n vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak pull-up: trip point near 0.4 V
+XMWN w n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ strong pull-down
+.ends kb_clkgen_closetap
+
+* Opens with c.
+.subckt kb_clkgen_early c e eb vdd vss
+XG c vss yb vdd vss kb_clkgen_nor2
+XD1 yb e vdd vss kb_clkgen_drv
+XD2 e eb vdd vss kb_clkgen_drv
+.ends kb_clkgen_early
+
+* Closes with c through the same gates as the early drive, and opens 3 ns later.
+.subckt kb_clkgen_late c l lb vdd vss
+XR c m vss rppd w=0.5u l=142u $ 73 kOhm with 50 fF: 3.3 ns at tt, 2.7 to 4.5 ns at the corners (clkgen bench)
+XC m vss cap_cmim w=5.8u l=5.8u $ 50 fF
+XI1 m mb vdd vss kb_clkgen_inv
+XI2 mb dl vdd vss kb_clkgen_inv
+XG c dl yb vdd vss kb_clkgen_nor2
+XD1 yb l vdd vss kb_clkgen_drv
+XD2 l lb vdd vss kb_clkgen_drv
 .ends kb_clkgen_late
 
-* BIAS
-* Each mirror leg turns on and off with its ramp and moves its channel charge onto the gate net.
-* Legs of 1u/4u fed straight from ibias stepped the bias line by up to 24 mV (clkgen bench, tt).
-* Behind the resistor and capacitor the legs move it by about 1 mV.
-XRB ibias ib vss rhigh w=0.5u l=170u $ 500 kOhm
-XCB ib vss cap_cmim w=8.2u l=8.2u $ 100 fF: 50 ns with XRB
+* PHI1 ENABLE
+* The complements rise last, so phi2 and sample count as open only once all three have risen.
+XOPEN p2_lb s2_lb s_lb open2b vdd vss kb_clkgen_nand3
+XIO open2b open2 vdd vss kb_clkgen_inv
+XN1 ph_1 open2 en1b vdd vss kb_clkgen_nand2
+XI1 en1b en1 vdd vss kb_clkgen_inv
 
-* PHI1 GAP
-* n1 ramps down at 1 uA once phi1 is asked for and the Cs, phi2 and sample switches are all open.
-* d1 rises at the sense trip point, and phi1 closes one late delay later, which leaves the strobe
-* time to fall first.
-XT1PA n1 ph_1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ recharges n1 within 0.5 ns
-XT1PB n1 s2_lb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XT1PA
-XT1PC n1 p2_lb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XT1PA
-XT1PD n1 s_lb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XT1PA
-XT1NA n1 s2_lb t1a vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ series switch: negligible drop at 1 uA
-XT1NB t1a p2_lb t1b vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XT1NA
-XT1NC t1b s_lb t1c vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XT1NA
-XT1ND t1c ph_1 m1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XT1NA
-XT1I m1 ib vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as the late delay's leg
-XC1 n1 vss cap_cmim w=4u l=4u $ 24 fF: strobe window of at least 15 ns at ff_hot
-XS1P d1 n1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ sense: L=0.5u keeps the crowbar current small on the slow ramp
-XS1N d1 n1 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XS1P, trip point near 0.4 of the supply
-XS1BP w1 d1 vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ second stage: a sharp edge for the strobe gate
-XS1BN w1 d1 vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XS1BP
-XLD1 d1 p1_c ib vdd vss kb_clkgen_late cx=2u
-XD1 p1_c p1_eb vdd vss kb_clkgen_drv
-XD1E p1_eb p1_e vdd vss kb_clkgen_drv
-XL1 p1_eb p1_y ib vdd vss kb_clkgen_late
-XD1L p1_y p1_l vdd vss kb_clkgen_drv
-XD1LB p1_l p1_lb vdd vss kb_clkgen_drv
+* PHI2 ENABLE
+XF2 p1_l s_l free2 vdd vss kb_clkgen_nor2
+XN2 ph_2 free2 en2b vdd vss kb_clkgen_nand2
+XI2 en2b en2 vdd vss kb_clkgen_inv
 
-* PHI2 AND CS GAP
-* Cs stays on i and vss from phi2 through sample, so its gap waits for phi1 alone.
-XI1P ph1b ph_1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives two small gates
-XI1N ph1b ph_1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XI1P
-XT2PA n2 ph1b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XT1PA
-XT2PB n2 p1_lb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XT1PA
-XT2NA n2 p1_lb t2a vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XT1NA
-XT2NB t2a ph1b m2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XT1NA
-XT2I m2 ib vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as XT1I
-XF2 m2 d2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ feedback: ends the ramp once d2 rises, for a sharp edge into the drivers
-XC2 n2 vss cap_cmim w=3.8u l=3.8u $ 22 fF: gap of at least 15 ns at ff_hot
-XS2P d2 n2 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XS1P
-XS2N d2 n2 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XS1N
-XG2PA p2_c ph_2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ NAND into one driver
-XG2PB p2_c d2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XG2PA
-XG2NA p2_c d2 g2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ series pair as wide as the pull-ups
-XG2NB g2 ph_2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XG2NA
-XD2 p2_c p2_e vdd vss kb_clkgen_drv
-XD2E p2_e p2_eb vdd vss kb_clkgen_drv
-XL2 p2_eb p2_y ib vdd vss kb_clkgen_late
-XD2L p2_y p2_l vdd vss kb_clkgen_drv
-XD2LB p2_l p2_lb vdd vss kb_clkgen_drv
-XDS2 d2 s2_eb vdd vss kb_clkgen_drv
-XDS2E s2_eb s2_e vdd vss kb_clkgen_drv
-* The Cs late switch opens last, so the strobe can wait for s2_lb alone.
-XLS2 s2_eb s2_y ib vdd vss kb_clkgen_late cx=1.4u
-XDS2L s2_y s2_l vdd vss kb_clkgen_drv
-XDS2LB s2_l s2_lb vdd vss kb_clkgen_drv
+* SAMPLE OR PHI2 ENABLE
+* ph_2 falls as ph_s rises. The NOR's parallel pull-downs keep idle2 low through the crossing,
+* so s2 stays closed from phi2 into sample.
+XO ph_2 ph_s idle2 vdd vss kb_clkgen_nor2
+XENS2 idle2 p1_l ens2 vdd vss kb_clkgen_nor2
 
-* SAMPLE GAP
-XTSPA ns ph_s vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XT1PA
-XTSPB ns p2_lb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XT1PA
-XTSPC ns p1_lb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XT1PA
-XTSNA ns p2_lb tsa vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XT1NA
-XTSNB tsa p1_lb tsb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XT1NA
-XTSNC tsb ph_s ms vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XT1NA
-XTSI ms ib vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as XT1I
-XFS ms ds vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XF2
-XCS ns vss cap_cmim w=3.8u l=3.8u $ 22 fF, as XC2
-XSSP ds ns vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XS1P
-XSSN ds ns vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XS1N
-XISP s_c ds vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives one late delay
-XISN s_c ds vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XISP
-XLS s_c s_y ib vdd vss kb_clkgen_late
-XDSL s_y s_l vdd vss kb_clkgen_drv
-XDSLB s_l s_lb vdd vss kb_clkgen_drv
+* SAMPLE ENABLE
+XFS p1_l p2_l frees vdd vss kb_clkgen_nor2
+XNS ph_s frees ensb vdd vss kb_clkgen_nand2
+XIS ensb ens vdd vss kb_clkgen_inv
+
+* GAPS
+XC1 en1 c1 early1 vdd vss kb_clkgen_closetap
+XC2 en2 c2 vdd vss kb_clkgen_close
+XCS2 ens2 cs2 vdd vss kb_clkgen_close
+XCS ens cs vdd vss kb_clkgen_close
+
+* SWITCH DRIVES
+XE1 c1 p1_e p1_eb vdd vss kb_clkgen_early
+XL1 c1 p1_l p1_lb vdd vss kb_clkgen_late
+XE2 c2 p2_e p2_eb vdd vss kb_clkgen_early
+XL2 c2 p2_l p2_lb vdd vss kb_clkgen_late
+XES2 cs2 s2_e s2_eb vdd vss kb_clkgen_early
+XLS2 cs2 s2_l s2_lb vdd vss kb_clkgen_late
+XLS cs s_l s_lb vdd vss kb_clkgen_late
 
 * STROBE
-* stb rises once the Cs late switch has opened and falls when n1 passes the sense trip point, a
-* late delay before phi1's first switch closes, so the comparator is back in precharge before Cs and Cf meet
-* node o. Held through phi1, the latch was flipped by that kick.
-XSTPA stbb stb_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ NAND pull-up
-XSTPB stbb s2_lb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XSTPA
-XSTPC stbb w1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XSTPA
-XSTNA stbb stb_en st1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ series stack
-XSTNB st1 s2_lb st2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XSTNA
-XSTNC st2 w1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XSTNA
-XSTP stb stbb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 12 fF of strobe load in about 0.3 ns
-XSTN stb stbb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half the PMOS width
+* stb is a window in the gap before phi1: it rises two gates after open2 and falls once the phi1
+* delay is about half run, so the comparator is back in precharge before Cs and Cf meet o. Held
+* through phi1, the latch was flipped by that 0.14 V kick (dc bench, tt), and the SR latch keeps
+* the decision through phi1 instead.
+XIS1 open2 open2n vdd vss kb_clkgen_inv
+XIS2 open2n open2d vdd vss kb_clkgen_inv
+XST stb_en open2d early1 stbb vdd vss kb_clkgen_nand3
+XDST stbb stb vdd vss kb_clkgen_drv
 
 .ends kb_clkgen

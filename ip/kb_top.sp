@@ -11,7 +11,7 @@ Xsc vdd vss vinp vinn ip in op on vb1 vmp vmn s_l s_lb s2_e s2_eb s2_l s2_lb
 + p1_e p1_eb p1_l p1_lb p2_e p2_eb p2_l p2_lb kb_sc
 Xcmp vdd vss op on vthp vthn stb d db kb_cmp
 Xmux vdd vss vrefp vrefn d db vmp vmn kb_refmux
-Xclk vdd vss ph_s ph_1 ph_2 stb_en ibias s_l s_lb s2_e s2_eb s2_l s2_lb
+Xclk vdd vss ph_s ph_1 ph_2 stb_en s_l s_lb s2_e s2_eb s2_l s2_lb
 + p1_e p1_eb p1_l p1_lb p2_e p2_eb p2_l p2_lb stb kb_clkgen
 
 * WIRE LOADS

@@ -7,41 +7,57 @@ import numpy as np
 from kirbeta.measure import read_wrdata, settle_time
 
 # STARTUP
-RAMP_END = 10e-6     # s, end of the supply ramp
-FIRST_SAMPLE = 30e-6  # s, sample cycle of the second conversion
-PERIOD = 0.8e-6      # s, clock
-CYCLES = 25          # a conversion
-EARLY = 20e-9        # s, read before the rising edge, at the end of phi2
+RAMP_END = 10e-6      # s, end of the supply ramp
+LOOP_START = 10.8e-6  # s, first decision cycle after reset
+PERIOD = 0.8e-6       # s, clock
+CYCLES = 25           # a conversion
+EARLY = 20e-9         # s, read before the rising edge, at the end of phi2
 BANDS = {"ocm": 5e-3, "icm": 10e-3, "vb1": 16e-3}  # V
 
 
-def cycle_ends(start, stop):
-    """End of phi2 in every clock cycle from start to stop, leaving out each sample cycle.
+def cycle_reads(start, stop):
+    """Read times at the end of phi2 from start to stop, with the decision cycle (1 to 24) of each.
 
-    Cycles of the first conversion and of reset are all kept: in reset node i follows the
-    input, which is off the loop's level, and counts as not settled.
+    The sample cycles are left out. Reads before LOOP_START fall in reset, where node i follows
+    the input, and are compared as cycle 1.
     """
     edges = np.arange(PERIOD / 2, stop + PERIOD / 2, PERIOD)
-    edges = edges[(edges - EARLY > start) & (edges <= stop)]
-    cycle = np.round((edges - FIRST_SAMPLE) / PERIOD).astype(int) - 1
-    keep = (edges <= FIRST_SAMPLE) | (cycle % CYCLES != 0)
-    return edges[keep] - EARLY
+    edges = edges[(edges - EARLY > start) & (edges <= stop + PERIOD / 4)]
+    count = np.round((edges - LOOP_START) / PERIOD).astype(int)
+    cycle = np.where(count > 0, (count - 1) % CYCLES + 1, 1)
+    keep = cycle != CYCLES
+    return edges[keep] - EARLY, cycle[keep]
 
 
 def startup(folder):
+    """Time from the end of the ramp until every read stays within its band of the last conversion.
+
+    The loop is periodic: Vb1 rises while the sample cycle leaves it unloaded and node i's common
+    mode follows the decisions, so each read is compared with the read of the same cycle in the
+    last conversion of the record, which has the same input.
+    """
     data = read_wrdata(folder / "startup.dat", single_scale=True)
     if data.names != list(BANDS):
         raise ValueError(f"startup.dat holds {data.names}, expected {list(BANDS)}")
     time = data.scale
-    if time[-1] < FIRST_SAMPLE + CYCLES * PERIOD:
+    last_start = LOOP_START + (CYCLES - 1) * PERIOD
+    if time[-1] < last_start + CYCLES * PERIOD:
         raise ValueError(f"startup.dat ends at {time[-1]:.3g} s, before the second conversion has run")
-    reads = cycle_ends(RAMP_END - PERIOD, time[-1])
+    reads, cycle = cycle_reads(RAMP_END - PERIOD, last_start + CYCLES * PERIOD)
+    last = reads > last_start
+    if sorted(cycle[last]) != list(range(1, CYCLES)):
+        raise ValueError("the last conversion of startup.dat does not hold every decision cycle")
     settle = {}
     for name, values in zip(data.names, data.vectors):
         samples = np.interp(reads, time, values)
-        settle[name] = settle_time(reads, samples, RAMP_END, BANDS[name])
-        print(f"{name}: final {samples[-1]:.4f} V, inside {BANDS[name] * 1e3:g} mV "
-              f"from {settle[name] * 1e6:.3g} us after the ramp")
+        steady = dict(zip(cycle[last], samples[last]))
+        deviation = np.abs(samples - np.array([steady[k] for k in cycle]))
+        if deviation[~last][-1] > BANDS[name]:
+            raise ValueError(f"{name} is {deviation[~last][-1] * 1e3:.1f} mV from the last conversion at the end of "
+                             f"the first, outside its {BANDS[name] * 1e3:g} mV band: no settled state in the record")
+        settle[name] = settle_time(reads, deviation, RAMP_END, BANDS[name])
+        print(f"{name}: {samples[last].min():.4f} to {samples[last].max():.4f} V in the last conversion, "
+              f"inside {BANDS[name] * 1e3:g} mV of it from {settle[name] * 1e6:.3g} us after the ramp")
     print(f"settle_us = {max(settle.values()) * 1e6:.4g}")
 
 

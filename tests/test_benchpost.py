@@ -132,3 +132,15 @@ def test_main_without_folder_fails(monkeypatch):
 def test_main_unknown_bench_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert benchpost.main(["nothing"]) != 0
+
+
+def test_startup_periodic_bump_is_the_settled_state(tmp_path, capsys):
+    # Vb1 rises while the sample cycle leaves it unloaded and recovers over the next cycles of
+    # every conversion; that pattern is the loop's settled state, not a failure to settle.
+    time, vectors = record({"ocm": 1e-6, "icm": 0.1e-6, "vb1": 0.1e-6})
+    since = (time - FIRST_SAMPLE) % 20e-6
+    bump = np.where(time >= LOOP_START, 0.08 * np.exp(-since / 1.5e-6), 0.0)
+    vectors["vb1"] = vectors["vb1"] + bump
+    write_startup(tmp_path, time, vectors)
+    benchpost.startup(tmp_path)
+    assert settle_figure(capsys) == pytest.approx(np.log(60), abs=0.8)

@@ -11,24 +11,24 @@ charge sharing gives
 
 per side, with A the follower gain, Cp the parasitic on i, Cs' the moving plates with their top-plate
 parasitics, and Cinj the charge per volt of o that the o-side switches leave on the moving plates.
-Cs' and Cinj are not in the plan's equations. They were added after the first transistor runs, see
-`doc/failures.md`. The decoder solves vin = K*sum(s(n)*beta^-n) with K = Cf*Vr/(D*g_in), A taken
-from beta through the same P and D.
+The decoder solves vin = K*sum(s(n)*beta^-n) with K = Cf*Vr/(D*g_in), A taken from beta through the
+same P and D. The moving parasitics and g_in are fitted once at tt by `make loopfit`, on the
+extracted core, and the same constants decode every corner.
 
 Capacitors are 100 fF cap_cmim units: Ch and Cs 5 units, Cf 8 units a side, so beta is 1.8 at
-A = 1 and about 1.73 with the schematic's A of 0.98 and its parasitics.
+A = 1 and about 1.71 with the follower's A of 0.98 and the drawn array's parasitics.
 
 ## Blocks
 
 | block | function | current at tt |
 |---|---|---|
-| kb_bias | NMOS mirror from ibias, PMOS unit diode (nominal vcs), two replica followers (vt, vtout), Vb1 pass device under the level servo with its preset | about 5 uA with ibias, plus the Vb1 load |
-| kb_buf | two PMOS followers, W/L 18/1, bulk to source; PMOS current sources 15/2 under resistive common-mode sensing and a 0.5 uA amplifier | 2 x 3 uA + 0.5 uA |
-| kb_sc | Ch, Cs, Cf per side; node i switches NMOS 1/0.5 with half-width dummies; o-side top switches 2/4 at L = 0.3u; bottom switches | none |
+| kb_bias | NMOS mirror from ibias, PMOS unit diode, one replica follower for Vt and vtout, node i's target at vrefn/3, level servo with its Vb1 pass device, 0.25 uA Vb1 sink and preset | ibias 1.1, unit 0.7, replica 0.7, Vb1 driver 0.6 uA |
+| kb_buf | two PMOS followers, W/L 18/1 in three fingers, bulk to source; PMOS current sources 12.5/2 under resistive common-mode sensing and a 0.25 uA amplifier | 2 x 3.2 + 0.2 uA |
+| kb_sc | Ch, Cs, Cf per side; node i switches NMOS 1/0.5 with half-width dummies; o-side top switches 1.5/3 at L = 0.3u; long-channel gates on the bottom plates | none |
 | kb_cmp | four-input StrongARM with a weak tail, SR latch and drivers | dynamic |
 | kb_refmux | four transmission gates | none |
-| kb_clkgen | non-overlap by feedback from the switch drives, RC gap and 3 ns early/late delays, strobe window | about 2 uW |
-| kb_ctrl | phases, decision register, code register with valid, test stream, settling guard | d_cosim |
+| kb_clkgen | non-overlap by feedback from the switch drives, RC gaps and 3 ns early/late delays, strobe window | about 1.8 uA |
+| kb_ctrl | phases, decision register, code register with valid, test stream, preset count | d_cosim |
 
 The top plates are the ones whose charge reaches node i, so their switches open first on the early
 phases and the bottom plates a few ns later. The comparator strobes in a window that opens once the
@@ -37,32 +37,74 @@ the decision, which drives the reference mux for the whole of phi1 and is regist
 
 ## Common mode and level servo
 
-The buffer holds its output common mode at Vt, the output of a replica follower whose gate sits on
-its drain, lifted by 1 uA through 200 kOhm of rhigh. Node i's common mode then settles where the
-charge balance puts it, and the level servo moves Vb1 until the common-mode feedback draws its
-nominal current, which brings node i to the replica's gate level. The servo is a 13 nA
-transconductor into 4 pF driving a PMOS pass device into a diode-connected NMOS with a 2 pF
-reservoir. While the controller holds `preset` (reset and the first edge), the servo's capacitor is
-tied to the unit diode's gate, so Vb1 waits at the level that nominal current gives.
+Node i's common-mode target is vrefn/3, from three equal rhigh segments, so it holds at 0.227 V at
+every corner. The replica follower's gate sits on that tap and its source gives Vt, the target
+plus the follower's Vsg at the follower's own current density. The buffer holds its output common
+mode at Vt with its common-mode feedback, and the level servo moves Vb1 until that feedback draws
+its nominal current, which brings node i to the target. The servo is a 12 nA transconductor into
+2 pF with a 1.5 MOhm zero resistor, driving a PMOS pass device into Vb1. Vb1's load is the pair of
+Cs bottom plates, 1 pF switched at 1.25 MHz (about 0.8 MOhm), and a 0.25 uA sink for the corners
+where Vb1 sits below the follower's Vsg. The charge balance needs
 
-## Levels at tt
+    Vb1 = 4.2*Vsg + 1.6*icm - 1.6*VMcm
 
-From schematic simulation at tt, 1.2 V, 27 C. Node levels are read from the `make loopfit` run over
-five conversions (held values in phi1, settled values at the ends of phi1 and phi2); the margins come
-from the testbenches named.
+which is about 0.3 V at ff_hot and 0.87 V at ss_cold; the Cs bottom plate reaches it through a
+long-channel transmission gate.
 
-| item | level | source |
+After reset the controller holds `preset` for eight clock cycles while the loop already runs. Preset
+ties the servo output to the unit diode's gate, so the pass device starts at about the current that
+the plates draw at tt; the servo then trims the corner's difference at its own slow rate. The first
+conversion after reset is hidden.
+
+## Levels
+
+From the `bufgain` bench, whose second copy closes the servo through the averaged capacitor
+network, and its residue sweep (schematic).
+
+| item | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| node i, common mode | 0.227 V | 0.228 V | 0.226 V |
+| node i, swept range | 0.047 to 0.407 V | 0.047 to 0.407 V | 0.047 to 0.407 V |
+| node o, range | 0.433 to 0.786 V | 0.488 to 0.843 V | 0.354 to 0.705 V |
+| Vt | 0.612 V | 0.668 V | 0.531 V |
+| Vb1, settled (averaged model) | 0.635 V | 0.869 V | 0.300 V |
+| follower current | 3.18 uA | 2.77 uA | 3.70 uA |
+| least gain | 0.981 | 0.983 | 0.974 |
+| least saturation margin | 79 mV | 74 mV | 55 mV |
+
+VM is 0.68 or 1.00 V. In the running converter Vb1 settles higher than the averaged model gives
+(0.73 to 0.89 V over a conversion at tt in the `startup` bench): the sample cycle leaves the plates
+unswitched for 800 ns, so Vb1 rises by up to 160 mV and recovers over the next cycles.
+
+## Leakage into node i
+
+From the `leakage` bench at ff_hot (schematic, operating point with node i held at 0.227 V, the
+phi1 switches on and every switch on node i off), per side:
+
+| device | current into node i |
+|---|---|
+| sample switch dummy (gate at vdd) | 0.457 nA |
+| Cs top switch dummy | 0.457 nA |
+| Cf top switch dummy | 0.457 nA |
+| follower gate | 0.110 nA |
+| the three switch channels | 0.024 nA |
+| total | 1.51 nA |
+
+The dummies are on while their switch is off, and their gate current at 1.32 V dominates. About
+1.4 nA shifts the held value by 0.3 mV in 100 ns on 0.5 pF of Ch, but the two sides leak nearly the
+same, so most of it is common mode.
+
+## Simulation cost
+
+The whole converter spends nearly all of its time evaluating PSP devices. A 4 us slice of the `dc`
+bench at tt (reset, the first cycles) took, in iterations:
+
+| circuit | options | iterations |
 |---|---|---|
-| node i, held | 0.115 to 0.416 V | loopfit run |
-| node i, common mode | 0.286 V (replica target 0.28 V) | loopfit run |
-| node o, settled | 0.535 to 0.801 V | loopfit run |
-| node o, common mode (held at Vt) | 0.656 V mean over the conversions, 0.667 V in the gap | loopfit run; startup bench at 60.4 us |
-| node o, during the phase kicks | 0.25 to 0.93 V | loopfit run |
-| Vb1 at preset | 0.933 V | startup bench, end of reset |
-| VM | 0.68 or 1.00 V | bench references |
-| follower gain A | 0.981 in the loop, 0.982 least over the residue range | loopfit run, bufgain |
-| current-source saturation margin | 212 mV | bufgain |
-| largest switch on-resistance | 3.45 kOhm | switches |
+| first release | trtol 1 (ngspice's default with XSPICE) | 17,194 |
+| first release | xtrtol=7 | 10,935 |
+| this release with a lean clock generator (withdrawn) | trtol 1 | 7,133 |
+| this release with a lean clock generator (withdrawn) | xtrtol=7 | 5,024 |
 
-At ss_cold the current sources keep only -16.5 mV of margin over Vdsat (bufgain, schematic); the
-corners are closed in the next release.
+With the first release's clock generator back in place, a 42 us run of the converter with the drawn
+core took 175,000 to 183,000 iterations at the three corners with xtrtol=7.

@@ -110,14 +110,19 @@ With Vb1 between 0.3 and 0.87 V over the corners, the lone short PMOS from Vb1 t
 plate read 54 kOhm at ss_cold in the 0.45 to 0.6 V dead band (switches). It is now the long-channel
 transmission gate of the Cf bottom plates.
 
-## Clock generator: bias line steps and time steps
+## Lean clock generator withdrawn
 
-The first current-starved delays took their mirror legs (1u/4u) straight from the bias diode. Each
-ramp's start and end stepped the bias line by up to 24 mV through the legs' channel charge (clkgen,
-tt). The legs are now 0.5u/2u on a local node behind 500 kOhm and 100 fF, which leaves about 1 mV.
-A 2 fF kick capacitor from the strobe onto the phi1 ramp, and a strong feedback device that snapped
-the phi1 ramp, each stopped ngspice with "timestep too small" (clkgen, tt); both were removed, and a
-second sense stage now feeds the strobe gate.
+A clock generator of 100 devices, with its gaps timed by mirror legs of the bias current into
+22 to 24 fF instead of rhigh RC edges, met every gap and lead in the clkgen bench at the three
+corners (gap at least 10.3 ns, strobe window at least 11.9 ns, strobe lead 4.5 to 5.6 ns) and drew
+1.08 uA at tt against about 1.8 uA. In the whole converter it stopped ngspice with "timestep too
+small" 15 to 25 ns after a clock edge, where a gap timer's ramp crosses its sense inverter: at tt
+with xtrtol=7 (4.4, 16.4 and 38.4 us in three runs), at tt with xtrtol=5 (88.8 us, "trouble with
+node vrefp"), and at ss_cold without xtrtol (30.0 us in the start-up bench). Wider sense devices,
+shorter sense channels, no snap feedback, wider series switches and rshunt each moved the failure
+to another edge without removing it. Its mirror legs had also been sized for a 1u/4u bias diode and
+had to grow sixteenfold when the bias diode became 8u/4u twice. The first release's clock generator,
+which never stopped in those benches, is back in place; the lean one is kept out of the tree.
 
 ## Start-up with a parked loop
 
