@@ -39,9 +39,16 @@ Xdut vdd 0 vinp vinn vrefp vrefn vth vth ibias vtout clk rst_n test_mode
 set num_threads=1
 save vsupply#branch vdd
 tran 20n 40.4u 0 20n uic
-meas tran supply_current avg vsupply#branch from=20.4u to=40.4u
-meas tran supply_voltage avg v(vdd) from=20.4u to=40.4u
-let analog_uw = -1e6 * supply_current * supply_voltage
-echo "analog_uw = $&analog_uw"
+
+* An aborted transient leaves a short record, over which avg still returns a number.
+let reached = time[length(time) - 1]
+if reached < 40.39u
+  echo "error: the transient stopped at $&reached s"
+else
+  meas tran supply_current avg vsupply#branch from=20.4u to=40.4u
+  meas tran supply_voltage avg v(vdd) from=20.4u to=40.4u
+  let analog_uw = -1e6 * supply_current * supply_voltage
+  echo "analog_uw = $&analog_uw"
+end
 .endc
 .end

@@ -40,10 +40,10 @@ be accurate.
 | vtout | output | replica of the buffer's output common mode (Vt) for the thresholds |
 | ibias | input | 1 uA bias current into the macro |
 | clk | input | 1.25 MHz conversion clock, 25 cycles a conversion |
-| rst_n | input | active-low reset; the loop waits in sample with the level servo preset |
+| rst_n | input | active-low reset; the loop waits in sample, then runs with the level servo preset for eight clocks |
 | test_mode | input | streams each finished conversion on tdo |
 | code[23:0] | output | decisions of the last conversion, b1 in code[23] |
-| valid | output | one clock high when code updates; held low for the first two conversions after reset |
+| valid | output | one clock high when code updates; held low for the first conversion after reset |
 | tdo, tvalid | output | test stream, b1 first, 24 clocks framed by tvalid |
 
 ## Results
@@ -83,30 +83,34 @@ leave 2.6 to 4.1 LSB. Both corners are the next release's work, with the finding
 Two commands do the whole set-up on a fresh machine (Python packages are installed by pip; the
 tools and the kit are those of the machine image):
 
-    make demo    # converts three DC inputs at tt on transistors, prints the bits, beta and decoded values
+    make demo    # draws the core, converts three DC inputs at tt on transistors, prints the bits, beta and decoded values
     make test    # unit tests of the estimator, decoder and measurements, and the controller's tests
 
-`make demo` runs the `dc` testbench, about 45 minutes on one core.
+`make demo` runs the `dc` testbench on the extracted core, about 45 minutes on one core.
 
 The project needs `signoff`, the sign-off tool installed on the machine: `signoff run
 signoff/kirbeta.toml` runs every testbench at typical, slow and fast corners and holds each figure
-to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
-failure is on the pending list. `.ci/run` builds everything, runs the tests, runs `signoff run` on
-each configuration and prints `signoff/pending`.
+to the specification, and `signoff run signoff/core.toml` checks the drawn core (DRC, LVS,
+extraction and its own row). Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means
+that every failure is on the pending list. `.ci/run` builds everything, runs the tests, runs
+`signoff run` on each configuration, prints `signoff/pending` and the run's wall and CPU time.
 
-Other targets: `make gmid` writes gm/ID tables to `build/gmid/`, and `make loopfit` fits the
-decoder's loop constants from a transistor run at tt.
+Other targets: `make layout` draws the core into `build/layout/`, `make gmid` writes gm/ID tables
+to `build/gmid/`, `make loopfit` fits the decoder's loop constants from a run of the whole converter
+at tt, `make mismatch` converts with ten fixed mismatch seeds and writes `doc/mismatch.md`, and
+`make crossings` runs each block's bench at the corner crossings and writes `doc/crossings.md`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `ip/` | one SPICE subcircuit a block, and `kb_top.sp` with the macro's ports |
+| `layout/` | the core's drawing script (gdstk with the kit's PCells) |
 | `rtl/` | the controller and its d_cosim wrapper |
 | `benches/` | ngspice testbenches, one a figure group |
 | `kirbeta/` | loop equations, estimator, decoder and measurements (Python) |
-| `tools/` | gm/ID tables and the loop fit |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tools/` | gm/ID tables, the loop fit, the mismatch and crossing records |
+| `signoff/` | sign-off configurations (the macro and the drawn core), the locked limits and the pending list |
 | `tests/` | pytest suite, Icarus testbench, test inputs and planted faults |
 | `doc/` | design notes, design review and design failures |
 
