@@ -23,24 +23,17 @@ def printed_figures(log):
     return values
 
 
-def main():
-    cores = sys.argv[1] if len(sys.argv) > 1 else "2"
-    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(CORNERS), "--samples", "0",
-               "-j", cores, "--out", str(OUT.relative_to(ROOT))]
-    started = datetime.date.today().isoformat()
-    result = subprocess.run(command, cwd=ROOT)
-    status = "ended normally" if result.returncode == 0 else f"ended with status {result.returncode}"
-
+def record(command, started, status):
     lines = [
         "# Crossings",
         "",
         "Written by `tools/crossings.py` (`make crossings`); do not edit by hand.",
         "",
-        f"We ran `{' '.join(command[:-4])} --out build/crossings` on {started} ({status}), schematic.",
-        "The corners cross the specification's ranges: slow transistors at 1.32 V and 0 C, fast",
-        "transistors at 1.08 V and 85 C, and the passives' worst and best cases against the opposite",
-        "transistors (ff with wcs at 1.32 V and 85 C, ss with bcs at 1.08 V and 0 C). A missing",
-        "figure means that the bench printed none at that corner; its log is in the run folder.",
+        f"We ran `{' '.join(command[:-4])} --out build/crossings` on {started} ({status}), schematic",
+        "with the extracted core. The corners cross the specification's ranges: slow transistors at",
+        "1.32 V and 0 C, fast transistors at 1.08 V and 85 C, and the passives' worst and best cases",
+        "against the opposite transistors (ff with wcs at 1.32 V and 85 C, ss with bcs at 1.08 V and",
+        "0 C). A missing figure means that the bench printed none at that corner.",
         "",
         "## Rows",
         "",
@@ -64,6 +57,16 @@ def main():
             lines.append(f"| {name} | " + " | ".join(cells) + " |")
     RECORD.write_text("\n".join(lines) + "\n")
     print(f"wrote {RECORD.relative_to(ROOT)}")
+
+
+def main():
+    cores = sys.argv[1] if len(sys.argv) > 1 else "2"
+    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(CORNERS), "--samples", "0",
+               "-j", cores, "--out", str(OUT.relative_to(ROOT))]
+    started = datetime.date.today().isoformat()
+    result = subprocess.run(command, cwd=ROOT)
+    status = "ended normally" if result.returncode == 0 else f"ended with status {result.returncode}"
+    record(command, started, status)
     if result.returncode != 0:
         sys.exit(result.returncode)
 

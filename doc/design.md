@@ -108,3 +108,26 @@ bench at tt (reset, the first cycles) took, in iterations:
 
 With the first release's clock generator back in place, a 42 us run of the converter with the drawn
 core took 175,000 to 183,000 iterations at the three corners with xtrtol=7.
+
+## Layout of the core
+
+`layout/core.py` draws kb_sc and kb_buf with gdstk from the kit's PCells (`make layout`). The
+capacitor array is 9 by 9 units of 8.11 um with a dummy ring and a dummy centre column; each side's
+Ch, Cs and Cf units form an exactly centred group in a 3 by 7 block, and the n side is the mirror
+image of the p side. Top plates are strapped on TopMetal1 and leave the array once on TopMetal2;
+bottom plates run on Metal5 and Metal4. The switches stand in a column beside each half of the
+array. The followers are one finger per well, alternating p and n between dummies, with each well
+tapped to its follower's source. The sense resistors are 20 straight rhigh stripes each.
+
+| cell | size | extracted capacitance per side |
+|---|---|---|
+| kb_sc | 148.2 x 105.5 um | node i 29.9 fF, Cs top 23.8 fF, Cf top 36.1 fF, o 11.8 fF |
+| kb_buf | 152.2 x 37.7 um | o 35.8 and 38.5 fF, i 6.0 and 6.2 fF |
+
+The core (kb_buf above kb_sc) is 152.2 x 147.2 um. `signoff run signoff/core.toml` passes DRC,
+LVS, extraction (capacitance only) and the core's own gain row (0.981, 0.983 and 0.975 at tt,
+ss_cold and ff_hot, extracted). The parasitics on node i and the moving plates are about three
+times the 20 fF planned, and kb_buf's two outputs differ by 2.7 fF. `doc/core_layout.png` is the
+picture that `layout/core.py --picture` writes.
+
+![core layout](core_layout.png)

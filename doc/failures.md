@@ -54,7 +54,9 @@ The patch that ties one follower's bulk to vdd drops that follower's gain to abo
 buffer's differential gain is the mean of the two sides, and it stays at 0.878 or more at every
 corner, above the 0.85 row. A sweep of one side alone would show it, but moves the common mode of i
 by 90 mV, which this loop never does, and then reads 0.84 on the good design as well. The fault stays
-in as a listed miss.
+in as a listed miss. Now that the buffer is simulated from its layout, both planted faults tap the
+followers' wells to vdd in `layout/core.py`: one side reads 0.897 at tt (the listed miss), both
+sides 0.806 (caught).
 
 ## Analog power over the row
 
@@ -124,13 +126,39 @@ to another edge without removing it. Its mirror legs had also been sized for a 1
 had to grow sixteenfold when the bias diode became 8u/4u twice. The first release's clock generator,
 which never stopped in those benches, is back in place; the lean one is kept out of the tree.
 
-## Start-up with a parked loop
+## Start-up (three attempts, row not met)
 
-With preset tying the servo output to the unit diode while the loop waited in sample, the pass
-device gave the wrong current, because Vb1's load is the switched Cs bottom plates, which do not
-switch in sample. After release the 12 nA servo slewed its 2 pF at about 6 mV/us, and 20 us after
-preset Vb1 was at 0.25 to 0.29 V against a settled 0.635 V at tt (bufsettle read 4.72 mV). The loop
-now runs while preset is high, so the plates load Vb1 as in operation.
+The startup row asks for the loop to settle within 10 us of the end of a 10 us supply ramp. The
+`startup` bench releases a one-cycle reset after the ramp and compares Vb1, node i's common mode
+and the output common mode, read at the end of every phi2, with the same cycle of the last
+conversion.
+
+1. Loop parked in sample during preset, servo output tied to the unit diode. The pass device gave
+   the wrong current, because Vb1's load is the switched Cs bottom plates, which do not switch in
+   sample. After release the 12 nA servo slewed its 2 pF at about 6 mV/us, and 20 us after preset
+   Vb1 was at 0.25 to 0.29 V against a settled 0.635 V at tt (bufsettle read 4.72 mV).
+2. A preset amplifier that forced Vb1 to 4.2*(Vt - 0.460 V), the charge balance's level, through a
+   local loop on the servo output while the loop ran (0.5 uA tail, switched off after preset, a
+   rhigh network from vrefn). The formula landed 65 mV low at tt in the switched circuit, and when
+   preset fell the amplifier's mirror kicked Vb1 down by 124 mV, which the servo took over 10 us to
+   recover: 26.4 us from the loop's start at tt (private start-up deck, schematic). Not kept.
+3. The loop runs during the eight preset cycles with the servo output tied to the unit diode, so
+   the plates load Vb1 as in operation and the pass device starts near the tt current. At tt
+   everything is inside its band 13.0 us after the ramp; at ff_hot node i's common mode is still
+   10.1 mV from its final pattern at the end of the first conversion, and at ss_cold the servo
+   has not settled after 20 us (bufsettle reads node i at 0.47 V). These runs used the lean clock
+   generator; the design keeps this preset.
+
+The servo's crossover, which the capacitor network's lag limits to about 30 kHz, sets the time
+that the corners need. The next step is a servo gain raised only while preset is high, with the
+loop's stability checked at that gain, or a preset level that tracks the follower's Vsg four times
+over.
+
+## A figure from an aborted transient
+
+The power bench printed analog_uw = -0 at tt and ss_cold when ngspice stopped with "timestep too
+small" at 19.2 us: avg over a window beyond the record's end returns zero without an error. The
+bench now checks that the transient reached its stop time before it measures.
 
 ## Layout: buried layer and latch-up rules
 
