@@ -80,7 +80,7 @@ if $coarse_ok
   let low = 1m*($coarse - 3)
   alter vstart dc = $&low
   alter vstep dc = 0.25m
-  tran 1n 425n 0 2n
+  tran 0.5n 425n 0 1n
   let half = 0.5*vecmax(v(stb))
   let dstart = -1
   let tflip = -1

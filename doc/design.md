@@ -12,8 +12,12 @@ charge sharing gives
 per side, with A the follower gain, Cp the parasitic on i, Cs' the moving plates with their top-plate
 parasitics, and Cinj the charge per volt of o that the o-side switches leave on the moving plates.
 The decoder solves vin = K*sum(s(n)*beta^-n) with K = Cf*Vr/(D*g_in), A taken from beta through the
-same P and D. The moving parasitics and g_in are fitted once at tt by `make loopfit`, on the
-extracted core, and the same constants decode every corner.
+same P and D. The moving parasitics and g_in are fitted once at tt from the `loopfit` bench (five
+conversions of the whole converter with the extracted core), and the same constants decode every
+corner. The fit in use gave A = 0.980, beta = 1.707, cs_par = 60.8 fF, inject = 11.8 fF and
+g_in = 1.012, with 0.68 mV rms left over the 120 cycles. That run used xtrtol=7 in a private copy
+of the configuration, to halve its time; `make loopfit` runs the committed configuration, without
+it.
 
 Capacitors are 100 fF cap_cmim units: Ch and Cs 5 units, Cf 8 units a side, so beta is 1.8 at
 A = 1 and about 1.71 with the follower's A of 0.98 and the drawn array's parasitics.

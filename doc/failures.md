@@ -184,3 +184,10 @@ top plates strapped on TopMetal1 and leaving the array once on TopMetal2, and th
 drawn as mirror images: node i is 29.9 fF, the Cs top plate 23.8 fF and the Cf top plate 36.1 fF
 a side, equal between the sides to 0.01 fF. This is still far above the 20 fF planned for node i
 and the moving plates together, about 16 fF of it to substrate on node i and the Cf top plate.
+
+## Comparator bench stopped in one sample
+
+In the whole CI run, mismatch sample 13 of the `cmp` bench at tt stopped with "timestep too
+small, trouble with node stb" 272 ns into the fine staircase, so the offset row had 29 values. The
+fine staircase now runs with a 1 ns largest step instead of 2 ns, and all 30 samples finish
+(3 sigma 13.6 mV, `signoff sim signoff/kirbeta.toml cmp --corner tt`).
