@@ -143,15 +143,17 @@ is not complete, the row says so and the item stands in ``signoff/pending``.
      - Half of the analog power was overhead (20.8 uW).
      - breaks power
      - Standing Vb1 load removed, one replica for both Vt outputs, units nearer their nominal
-       current. The analog macro still draws more than the 10 uW aimed at (see ``power``), and the
-       lean clock generator that was to save about 1 uA was withdrawn (``doc/failures.md``).
+       current: 16.0 uW at tt. Not fixed: still above the 10 uW aimed at, and the lean clock
+       generator that was to save about 1 uA was withdrawn (``doc/failures.md``).
      - ``power`` (``analog_uw``).
    * - R18
      - CI took 73 minutes on 8 cores and about 265 core-minutes.
      - blocks landing on a 2-core machine
-     - ``xtrtol=7`` for every bench, one hidden conversion instead of two, a coarse and fine
-       staircase in ``cmp``; ``.ci/run`` prints its wall and CPU time. The lean clock generator was
-       withdrawn, so the whole run still exceeds 120 core-minutes.
+     - One hidden conversion instead of two, a coarse and fine staircase in ``cmp`` (a third of its
+       cost), and ``.ci/run`` prints its wall and CPU time. ``xtrtol=7`` cut the iterations of a
+       4 us slice from 17,194 to 10,935 but stopped the converter's transients with "timestep too
+       small" at switch edges, and the lean clock generator did the same; both were withdrawn
+       (``doc/failures.md``). Not fixed: the whole run still takes well over 120 core-minutes.
      - ``.ci/run`` output; iteration counts in ``doc/design.md``.
    * - R19
      - The decoder's moving parasitics were 2.6 times the plan's budget.

@@ -48,35 +48,41 @@ be accurate.
 
 ## Results
 
-Every figure below comes from the testbench named in its row, in one `signoff run` of this
-configuration (the run that `.ci/run` makes), on the schematic. `signoff/pending` lists every row
-that is not met or not built.
+Every figure below comes from the testbench named in its row, in one run of `.ci/run` on a clean
+clone (`signoff run`, schematic blocks with the drawn core kb_sc and kb_buf extracted, capacitance
+only). That run was made before the loop constants were refitted and before the `cmp` bench's fine
+staircase got a shorter step, so the `dc` and `conv` errors and beta below are that run's words
+decoded with this release's constants, and the comparator's offset comes from a rerun of `cmp` at
+tt after the fix. `signoff/pending` lists every row that is not met or not built.
 
 | row | limit | tt | ss_cold | ff_hot | testbench | status |
 |---|---|---|---|---|---|---|
-| function_tt | at most 2 LSB | 1.05 | | | conv | met |
-| function | at most 2 LSB | 1.05 | 70.0 | 2.59 | conv | open at ss_cold and ff_hot |
-| dc_error | at most 2 LSB | 0.38 | 49.6 | 4.12 | dc | open at ss_cold and ff_hot |
-| beta | 1.40 to 1.80 | 1.732 | 1.935 | 1.690 | dc | open at ss_cold |
-| buffer_gain | at least 0.85 V/V | 0.982 | 0.962 | 0.975 | bufgain | met |
-| buffer_settling | at most 0.3 mV | 0.145 | 0.063 | 12.96 | bufsettle | open at ff_hot |
-| headroom_buffer | at least 50 mV | 212 | -16.5 | 130 | bufgain | open at ss_cold |
-| headroom_switch | at most 10 kOhm | 3.45 | 7.28 | 3.06 | switches | met |
-| comparator_offset | 3 sigma at most 25 mV | 13.7 (30 samples) | | | cmp | met |
-| stability | at least 60 deg | 66.4 | no servo crossover | 65.4 | stab | open at ss_cold |
-| startup | at most 10 us | 0 | 0 | 0 | startup | met |
-| power | at most 20 uW | analog alone 20.8 | | | power | open: no total_uw yet |
+| function_tt | at most 2 LSB | 2.12 | | | conv | open |
+| function | at most 2 LSB | 2.12 | 72.7 | 2.59 | conv | open at every corner |
+| dc_error | at most 2 LSB | 3.86 | 53.8 | 6.84 | dc | open at every corner |
+| beta | 1.40 to 1.80 | 1.708 | 1.914 | 1.662 | dc | open at ss_cold |
+| buffer_gain | at least 0.85 V/V | 0.981 | 0.983 | 0.974 | bufgain | met |
+| buffer_settling | at most 0.3 mV | 0.054 | 15.3 | 2.51 | bufsettle | open at ss_cold and ff_hot |
+| headroom_buffer | at least 50 mV | 79.3 | 74.0 | 55.1 | bufgain | met |
+| headroom_switch | at most 10 kOhm | 3.66 | 9.34 | 3.16 | switches | met |
+| comparator_offset | 3 sigma at most 25 mV | 13.6 (30 samples) | | | cmp | met |
+| stability | at least 60 deg | 68.6 | 78.9 | 63.2 | stab | met |
+| startup | at most 10 us | 12.5 | no settled state | no settled state | startup | open after three attempts |
+| power | at most 20 uW | analog alone 16.0 | | | power | open: no total_uw yet |
 | sndr, model_beta | | | | | model | not built |
 | logic and flow rows | | | | | ctrl, flow | not built |
 
-All figures are from the schematic: no block is drawn or extracted yet. The comparator's offset is
-the mean plus three sigma of 30 fixed-seed mismatch samples at tt (mean 1.6 mV, sigma 4.0 mV). The stability figure is the
-least margin of the common-mode feedback (75 deg at tt) and of the level servo (66 deg at tt), the
-servo through an averaged model of the capacitor network. The DC and conversion errors are decoded
-with the loop constants fitted at tt (see `doc/design.md`). At ss_cold the loop leaves its range
-from the first decisions (the known input gives eight ones in a row); at ff_hot the tt constants
-leave 2.6 to 4.1 LSB. Both corners are the next release's work, with the findings in
-`doc/failures.md`.
+The drawn core passes `signoff run signoff/core.toml`: DRC and LVS clean, and the buffer's gain
+extracted is 0.981, 0.983 and 0.975 at tt, ss_cold and ff_hot. The comparator's offset is the mean
+plus three sigma of 30 fixed-seed mismatch samples at tt. The stability figure is the least margin
+of the common-mode feedback and of the level servo, the servo through an averaged model of the
+capacitor network. The DC and conversion errors are decoded with one set of loop constants, fitted
+at tt (`make loopfit`, see `doc/design.md`).
+
+The level servo settles too slowly at the corners. At ss_cold it has not brought node i to its level
+after 20 us, which is what breaks buffer_settling there and what the start-up row measures. The
+findings and attempts are in `doc/failures.md`, the corner crossings in `doc/crossings.md`, and the
+layout in `doc/design.md`.
 
 ## Use
 
@@ -86,7 +92,7 @@ tools and the kit are those of the machine image):
     make demo    # draws the core, converts three DC inputs at tt on transistors, prints the bits, beta and decoded values
     make test    # unit tests of the estimator, decoder and measurements, and the controller's tests
 
-`make demo` runs the `dc` testbench on the extracted core, about 45 minutes on one core.
+`make demo` runs the `dc` testbench on the extracted core, about 50 minutes on one core.
 
 The project needs `signoff`, the sign-off tool installed on the machine: `signoff run
 signoff/kirbeta.toml` runs every testbench at typical, slow and fast corners and holds each figure

@@ -111,7 +111,10 @@ bench at tt (reset, the first cycles) took, in iterations:
 | this release with a lean clock generator (withdrawn) | xtrtol=7 | 5,024 |
 
 With the first release's clock generator back in place, a 42 us run of the converter with the drawn
-core took 175,000 to 183,000 iterations at the three corners with xtrtol=7.
+core took 175,000 to 183,000 iterations at the three corners with xtrtol=7. The sign-off runs
+without xtrtol, which never stopped the converter's benches in the CI run (see `doc/failures.md`), so `dc`
+took about 48 minutes of one core a corner in the CI run and `conv` about 60, on a machine shared
+with other runs.
 
 ## Layout of the core
 

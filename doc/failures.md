@@ -191,3 +191,12 @@ In the whole CI run, mismatch sample 13 of the `cmp` bench at tt stopped with "t
 small, trouble with node stb" 272 ns into the fine staircase, so the offset row had 29 values. The
 fine staircase now runs with a 1 ns largest step instead of 2 ns, and all 30 samples finish
 (3 sigma 13.6 mV, `signoff sim signoff/kirbeta.toml cmp --corner tt`).
+
+## xtrtol withdrawn
+
+`.option xtrtol=7` restores trtol for a circuit with XSPICE devices and cut a 4 us slice of `dc`
+from 17,194 to 10,935 iterations. With it, the power bench at tt stopped with "timestep too small"
+at 19.2 us, 25 ns after a clock edge where switches close, also with the first release's clock
+generator (a sweep of the rows before the final CI run). Three 42 us runs of the converter at the
+three corners finished with it, so the failure is rare but real, and a run that stops gives no
+figure. The sign-off uses ngspice's default, which never stopped in the converter's benches of the CI run.
