@@ -17,10 +17,10 @@ Cth vth 0 100f
 * PHASES
 * Sample until 2 us, then 25 free cycles of phi1 and phi2 in which the level servo settles at the
 * corner's own levels. Preset covers the sample and the first seven cycles, as after a reset.
-* Sample again from 22 us, then phi1 for t1 and phi2 for t2; the comparator decides in the gap
-* before phi1 as in the converter. Each run holds its phase long enough to give the final value,
-* which is read 1.2 us after the phase starts: later the held node droops by about 0.2 mV per us.
-.param t1=1.5u t2=1.5u
+* Sample again from 22 us, then phi1 for t1 and phi2 for t2, and the comparator decides in the
+* gap before phi1 as in the converter. phi2 is held long enough to give the final value, which is
+* read 1.2 us after phi2 rises. Later the held node droops by about 0.2 mV per us.
+.param t1=0.4u t2=1.5u
 Vphs phssrc 0 pwl(0 0 0.5u {vdd} 2000n {vdd} 2001n 0 22001n 0 22002n {vdd} 24000n {vdd} 24001n 0)
 Vph1 ph1src 0 pwl(0 0 2000n 0 2001n {vdd} 2400n {vdd} 2401n 0 2800n 0 2801n {vdd} 3200n {vdd} 3201n 0
 + 3600n 0 3601n {vdd} 4000n {vdd} 4001n 0 4400n 0 4401n {vdd} 4800n {vdd} 4801n 0 5200n 0
@@ -76,30 +76,19 @@ Xclk vdd 0 ph_s ph_1 ph_2 ph_1 s_l s_lb s2_e s2_eb s2_l s2_lb
 set num_threads=1
 save op on d ip in vb1
 
-* PHI1 HELD FOR 1.5 US
-tran 1n 25.3u uic
+* PHI1 400 NS, PHI2 HELD FOR 1.5 US
+tran 1n 25.7u uic
 let vo = v(op) - v(on)
 let icm = (v(ip) + v(in)) / 2
 meas tran vb1_start find v(vb1) at=21.2u
 meas tran vb1_end find v(vb1) at=22u
 meas tran icm_start find icm at=21.15u
 meas tran icm_end find icm at=21.95u
-meas tran phi1_early find vo at=24.4u
-meas tran phi1_late find vo at=25.2u
 meas tran decision find v(d) at=24.2u
-let phi1_error = 1000 * abs(phi1_early - phi1_late)
-set phi1_error = "$&phi1_error"
 echo "servo: vb1 $&vb1_start to $&vb1_end V and node i common mode $&icm_start to $&icm_end V over the last free cycle"
-
-* PHI1 400 NS, PHI2 HELD FOR 1.5 US
-alterparam t1=0.4u
-reset
-tran 1n 25.7u uic
-let vo = v(op) - v(on)
 meas tran phi2_early find vo at=24.8u
 meas tran phi2_late find vo at=25.6u
 let error_mv = 1000 * abs(phi2_early - phi2_late)
 echo "error_mv = $&error_mv"
-echo "phi1_error_mv = $phi1_error"
 .endc
 .end

@@ -1,17 +1,15 @@
 * kirbeta signal switch on-resistance testbench
 
 * SUPPLY AND PHASES
-* Every phase is a DC level here; each analysis below turns on one path of two switches.
+* Every phase is a DC level here, set between the sweeps below.
 Vdd vdd 0 {vdd}
-.param step_in=1m step_i=0
-.param on_s=0 on_s2e=0 on_s2l=0 on_p1e=0 on_p1l=0 on_p2e=0 on_p2l=0
-Vsl s_l 0 {on_s*vdd}
-Vs2e s2_e 0 {on_s2e*vdd}
-Vs2l s2_l 0 {on_s2l*vdd}
-Vp1e p1_e 0 {on_p1e*vdd}
-Vp1l p1_l 0 {on_p1l*vdd}
-Vp2e p2_e 0 {on_p2e*vdd}
-Vp2l p2_l 0 {on_p2l*vdd}
+Vsl s_l 0 0
+Vs2e s2_e 0 0
+Vs2l s2_l 0 0
+Vp1e p1_e 0 0
+Vp1l p1_l 0 0
+Vp2e p2_e 0 0
+Vp2l p2_l 0 0
 Bslb s_lb 0 v = {vdd} - v(s_l)
 Bs2eb s2_eb 0 v = {vdd} - v(s2_e)
 Bs2lb s2_lb 0 v = {vdd} - v(s2_l)
@@ -25,8 +23,8 @@ Bp2lb p2_lb 0 v = {vdd} - v(p2_l)
 * the low end for the sample switch and the high end for the top-plate paths.
 Vlevel level 0 0.3
 Vstep high level 1m
-Vin vinp level {step_in}
-Vip ip level {step_i}
+Vin vinp level 1m
+Vip ip level 0
 Vop op level 0
 Vvm vmp high 0
 Vvinn vinn 0 0.25
@@ -48,58 +46,23 @@ Xmux vdd 0 vrefp vrefn d db muxp muxn kb_refmux
 
 .control
 set num_threads=1
+let gate_on = @vdd[dc]
 
-* SAMPLE SWITCH, NODE I LEVELS
-alterparam on_s = 1
-reset
-dc vlevel 0 0.45 0.01
+* SAMPLE SWITCH AND BOTTOM PLATE PATHS
+* One sweep serves the paths whose measured currents cannot mix. phi1's early switches are on as
+* well and tie the top plates to o, a driven node. Left floating between off switches, a top
+* plate stalled the operating point at most levels of the sweep.
+alter vsl dc = $&gate_on
+alter vp1e dc = $&gate_on
+alter vp1l dc = $&gate_on
+alter vp2l dc = $&gate_on
+dc vlevel 0 1.0 0.01
 let r_sample = 1m / abs(i(vin))
-let worst = vecmax(r_sample)
+let worst = vecmax(r_sample[0,45])
 echo "sample switch: $&worst Ohm worst from 0 to 0.45 V"
 set r1 = "$&worst"
-alterparam on_s = 0
-alterparam step_in = 0
-alterparam step_i = 1m
-
-* CS TOP PATH
-* Node i reaches 0.05 to 0.41 V and node o 0.36 to 0.85 V over the three corners (bufgain), so
-* the i side is read from 0 to 0.45 V and the o side from 0.3 to 1 V.
-alterparam on_s2e = 1
-reset
-alterparam on_p1e = 1
-reset
-dc vlevel 0 1.0 0.01
-let i_path = abs(i(vip))
-let r_top_i = (v(ip) - v(xsc.cspt)) / i_path
-let r_top_o = (v(xsc.cspt) - v(op)) / i_path
-let worst_i = vecmax(r_top_i[0,45])
-let worst_o = vecmax(r_top_o[30,100])
-echo "Cs top to i: $&worst_i Ohm, Cs top to o: $&worst_o Ohm"
-set r2 = "$&worst_i"
-set r3 = "$&worst_o"
-alterparam on_s2e = 0
-
-* CF TOP PATH
-alterparam on_p2e = 1
-reset
-dc vlevel 0 1.0 0.01
-let i_path = abs(i(vip))
-let r_top_i = (v(ip) - v(xsc.cfpt)) / i_path
-let r_top_o = (v(xsc.cfpt) - v(op)) / i_path
-let worst_i = vecmax(r_top_i[0,45])
-let worst_o = vecmax(r_top_o[30,100])
-echo "Cf top to i: $&worst_i Ohm, Cf top to o: $&worst_o Ohm"
-set r4 = "$&worst_i"
-set r5 = "$&worst_o"
-alterparam on_p2e = 0
-alterparam on_p1e = 0
 
 * CF BOTTOM PATH: VM FROM 0.68 V, O FROM 0.3 V
-alterparam on_p1l = 1
-reset
-alterparam on_p2l = 1
-reset
-dc vlevel 0 1.0 0.01
 let i_path = abs(i(vvm))
 let r_bottom_vm = (v(vmp) - v(xsc.cfpb)) / i_path
 let r_bottom_o = (v(xsc.cfpb) - v(op)) / i_path
@@ -114,19 +77,46 @@ let r_mux = 1m / abs(i(vrp))
 let worst_mux = vecmax(r_mux[68,100])
 echo "reference mux: $&worst_mux Ohm"
 set r8 = "$&worst_mux"
-alterparam on_p1l = 0
-alterparam on_p2l = 0
 
 * CS BOTTOM TO VB1
 * The bottom plate is held at the swept level and Vb1 1 mV above it. Vb1 settles between 0.32
 * and 0.86 V over the corners (bufgain), so the path is read from 0.2 to 0.95 V.
-alterparam on_p1l = 1
-reset
-dc vlevel 0 1.0 0.01
 let r_vb1 = 1m / abs(i(vbottom))
 let worst_vb1 = vecmax(r_vb1[20,95])
 echo "Cs bottom to Vb1: $&worst_vb1 Ohm"
 set r9 = "$&worst_vb1"
+alter vsl dc = 0
+alter vp1l dc = 0
+alter vp2l dc = 0
+alter vin dc = 0
+alter vip dc = 1m
+
+* CS TOP PATH
+* Node i reaches 0.05 to 0.41 V and node o 0.36 to 0.85 V over the three corners (bufgain), so
+* the i side is read from 0 to 0.45 V and the o side from 0.3 to 1 V.
+alter vs2e dc = $&gate_on
+dc vlevel 0 1.0 0.01
+let i_path = abs(i(vip))
+let r_top_i = (v(ip) - v(xsc.cspt)) / i_path
+let r_top_o = (v(xsc.cspt) - v(op)) / i_path
+let worst_i = vecmax(r_top_i[0,45])
+let worst_o = vecmax(r_top_o[30,100])
+echo "Cs top to i: $&worst_i Ohm, Cs top to o: $&worst_o Ohm"
+set r2 = "$&worst_i"
+set r3 = "$&worst_o"
+alter vs2e dc = 0
+
+* CF TOP PATH
+alter vp2e dc = $&gate_on
+dc vlevel 0 1.0 0.01
+let i_path = abs(i(vip))
+let r_top_i = (v(ip) - v(xsc.cfpt)) / i_path
+let r_top_o = (v(xsc.cfpt) - v(op)) / i_path
+let worst_i = vecmax(r_top_i[0,45])
+let worst_o = vecmax(r_top_o[30,100])
+echo "Cf top to i: $&worst_i Ohm, Cf top to o: $&worst_o Ohm"
+set r4 = "$&worst_i"
+set r5 = "$&worst_o"
 let ron = max(max(max(max($r1, $r2), max($r3, $r4)), max(max($r5, $r6), max($r7, $r8))), $r9)
 
 let ron_kohm = ron / 1k

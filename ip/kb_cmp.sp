@@ -16,7 +16,8 @@ XM2B pb thp tail vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=
 
 * LATCH
 * pa and pb are not precharged: they start at vdd less one threshold, which cut the decision
-* time by 10% with no memory between decisions.
+* time by 10%. They keep a trace of the previous decision, worth at most one 0.25 mV step of the
+* cmp bench's search.
 XM3A sa sb pa vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ WL=1 um^2: its 3.9 mV enters the offset at 0.28
 XM3B sb sa pb vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror of XM3A
 XM4A sa sb vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same size as XM3A: its 2.2 mV matters less than the NMOS half

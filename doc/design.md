@@ -111,7 +111,13 @@ bench at tt (reset, the first cycles) took, in iterations:
 | this release with a lean clock generator (withdrawn) | xtrtol=7 | 5,024 |
 
 With the first release's clock generator back in place, a 42 us run of the converter with the drawn
-core took 175,000 to 183,000 iterations at the three corners with xtrtol=7. The sign-off runs
+core took 175,000 to 183,000 iterations at the three corners with xtrtol=7.
+
+A 6 us slice of `dc` at tt on this release's netlist, without xtrtol, shows where the time goes:
+35,327 iterations over 7,301 accepted and 2,845 rejected time points, about 470 time points a clock
+cycle, most of them within 30 ns of a clock edge. An iteration costs about 3.4 ms of model evaluation
+with the schematic core and 3.9 ms with the drawn core, whose sense resistors are 40 separate rhigh
+stripes after extraction. The clock generator holds 184 of the 296 MOS devices. The sign-off runs
 without xtrtol, which never stopped the converter's benches in the CI run (see `doc/failures.md`), so `dc`
 took about 48 minutes of one core a corner in the CI run and `conv` about 60, on a machine shared
 with other runs.

@@ -200,3 +200,61 @@ at 19.2 us, 25 ns after a clock edge where switches close, also with the first r
 generator (a sweep of the rows before the final CI run). Three 42 us runs of the converter at the
 three corners finished with it, so the failure is rare but real, and a run that stops gives no
 figure. The sign-off uses ngspice's default, which never stopped in the converter's benches of the CI run.
+
+A second look this release: the 20 ns d_cosim output delay let the power bench at tt run through
+with xtrtol=7 and the first release's clock generator (40.4 us, analog_uw 16.04 uW, as without
+xtrtol), but a two-conversion `loopfit` run of the schematic core with the same options stopped at
+6.44 us ("trouble with node vrefp"). Without xtrtol the delay changes nothing (35,327 against 35,881
+iterations in the 6 us slice), so neither is used.
+
+## Lean clock generator, second try
+
+The lean clock generator was tried again with two changes aimed at the XSPICE side of the stops:
+the controller's d_cosim output delay raised from 1 ns to 20 ns, the largest step, so that d_cosim
+never cuts an analog step back to an output that lies in the past, and, in a second variant, a
+Schmitt band (0.45 to 0.55 of the supply) on the bridges into the controller. The `dc` bench with
+xtrtol=7 then ran through at tt (101.5 us, 60,695 time points) but stopped at ss_cold at 51.6464 us
+and at ff_hot at 70.0353 us, 35 to 48 ns after a rising clock edge, with "timestep too small, cause
+unrecorded": the Newton iteration fails at the smallest step. The same stop came at the same instant
+with the Schmitt band and with itl4=100, and earlier with method=trap (26.0 us) and with gmin=1e-11
+and rshunt=1e12 (19.6 us). The stop is therefore not in the bridges or the d_cosim hand-over but at
+the lean generator's timer events, and the first release's clock generator stays. A 6 us slice at tt,
+all four with the 20 ns output delay, shows what was at stake (iterations, accepted and rejected time
+points):
+
+| clock generator | options | iterations | accepted | rejected |
+|---|---|---|---|---|
+| first release's | trtol 1 | 35,881 | 7,386 | 2,843 |
+| first release's | xtrtol=7 | 23,022 | 3,918 | 1,384 |
+| lean | trtol 1 | 26,473 | 5,663 | 2,121 |
+| lean | xtrtol=7 | 18,204 | 3,129 | 1,147 |
+
+## Switch bench stalled on a floating top plate
+
+`switches` took 860,000 iterations at tt for five DC sweeps. With a path's switches open, a top
+plate floated between off switches, and the operating point failed at most levels of the sweep and
+fell back to gmin stepping, source stepping and a transient operating point (37 of 46 points of the
+sample-switch sweep, 94 of 101 of the Cf bottom sweep). phi1's early switches now stay on in the
+sweep that reads the sample switch, the bottom plates and the reference mux, so the top plates sit
+on o, and the gates are DC sources changed with `alter` instead of parameters and a reload. The
+bench takes about 920 iterations at each corner and every path's worst on-resistance is unchanged
+to 0.66 Ohm.
+
+## Buffer settling bench and the step control
+
+`bufsettle` ran the 25 free cycles twice, once for a phi1 diagnostic that no row reads; it now runs
+them once. A larger largest step does not pay: about 550 time points a cycle sit at the phase edges
+whatever the largest step, and a 20 ns step moved error_mv at ss_cold by 0.70 mV. A 2 ns step at
+ss_cold, reltol=1e-3 at tt and chgtol=1e-13 at tt each stopped the transient with "timestep too
+small, trouble with node vrefp" between 12 and 15 us. The bench keeps its 1 ns step; halving it to
+0.5 ns moves error_mv at ss_cold by 0.009 mV.
+
+## Comparator memory between strobes
+
+The comparator bench now finds the trip point by a binary search in one transient (nine strobes,
+0.25 mV grid) instead of a staircase, a fifth of the iterations. On 10 of 30 mismatch samples at tt
+it reads 0.25 mV above the staircase: the comparator keeps a trace of the earlier strobe on its
+integration nodes (sample 1 at -8.0 mV gave d = 0 after a strobe at -16 mV and d = 1 after -8.5 and
+-8.25 mV, with pa - pb at the strobe 6.503 mV against 6.425 mV). The 3 sigma figure moves from 13.62
+to 13.64 mV. kb_cmp is not changed in this release.
+
