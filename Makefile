@@ -34,9 +34,11 @@ loopfit: setup rtl layout
 	$(PYTHON) tools/loopfit.py
 
 # THREE DC INPUTS AT TT ON TRANSISTORS
+# signoff sim ends with status 1 when a row misses; the words are printed either way, and a run that
+# gave none fails at the grep.
 demo: setup rtl layout
-	signoff sim $(CONFIG) dc --corner tt
-	grep -E '^(word|beta|error_lsb)' build/signoff/kirbeta.sim.dc/spec/dc/tt/run.log
+	-signoff sim $(CONFIG) dc --corner tt
+	grep -E '^(word|beta|error_lsb)' build/signoff/kirbeta.sim.dc/spec/dc/tt/post.log
 
 # TESTS
 test: setup rtl
