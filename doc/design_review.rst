@@ -123,7 +123,9 @@ is not complete, the row says so and the item stands in ``signoff/pending``.
      - The controller holds ``preset`` for eight cycles after reset, however short the reset, while
        the loop already runs; ``startup`` releases a one-cycle reset after a 10 us ramp and times
        Vb1, node i's common mode and the output common mode against the last conversion. Not met:
-       three attempts are recorded in ``doc/failures.md`` and the row stays pending.
+       four attempts are recorded in ``doc/failures.md`` and the row stays pending. The fourth, a
+       preset loop on the servo's mirror, settled in 7.2, 19.7 and 5.0 us at tt, ss_cold and ff_hot
+       but stopped ``bufsettle`` at ff_hot with "timestep too small", and is not in the tree.
      - ``startup``; ``tests/rtl`` (preset count, hidden conversion).
    * - R15
      - The 13 mV drift after phi2 at ff_hot was leakage into a hold node pushed to ground.
@@ -153,14 +155,20 @@ is not complete, the row says so and the item stands in ``signoff/pending``.
        cost), and ``.ci/run`` prints its wall and CPU time. ``xtrtol=7`` cut the iterations of a
        4 us slice from 17,194 to 10,935 but stopped the converter's transients with "timestep too
        small" at switch edges, and the lean clock generator did the same; both were withdrawn
-       (``doc/failures.md``). Not fixed: the whole run still takes well over 120 core-minutes.
+       (``doc/failures.md``). A second try with a 20 ns d_cosim output delay, a Schmitt band on the
+       bridges, itl4=100, trapezoidal integration or gmin and rshunt stopped the same way. The
+       ``switches`` bench (a floating top plate had stalled its operating point; now 920 instead of 860,000
+       iterations), ``cmp`` (a binary search, a fifth) and ``bufsettle`` (one transient, a half)
+       are cheaper. Not fixed: the converter's benches still take well over 120 core-minutes.
      - ``.ci/run`` output; iteration counts in ``doc/design.md``.
    * - R19
      - The decoder's moving parasitics were 2.6 times the plan's budget.
      - breaks dc_error at corners
      - Smaller o-side top-plate switches; the loop constants are fitted once at tt on the extracted
        core (``make loopfit``) and used at every corner. The drawn array still carries about three
-       times the planned 20 fF (``doc/failures.md``).
+       times the planned 20 fF, and its Cf plates couple 7 fF a side to node i, which carries up to
+       3 mV of the previous conversion onto the held input; the fix (Cf's phi2 switches on the s2
+       lines) is located but not drawn (``doc/failures.md``).
      - ``dc`` and ``conv`` at the three corners.
    * - R20
      - The bit-order check refused good dies at low beta with a threshold offset.

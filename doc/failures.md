@@ -126,7 +126,7 @@ to another edge without removing it. Its mirror legs had also been sized for a 1
 had to grow sixteenfold when the bias diode became 8u/4u twice. The first release's clock generator,
 which never stopped in those benches, is back in place; the lean one is kept out of the tree.
 
-## Start-up (three attempts, row not met)
+## Start-up (four attempts, row not met)
 
 The startup row asks for the loop to settle within 10 us of the end of a 10 us supply ramp. The
 `startup` bench releases a one-cycle reset after the ramp and compares Vb1, node i's common mode
@@ -149,10 +149,22 @@ conversion.
    has not settled after 20 us (bufsettle reads node i at 0.47 V). These runs used the lean clock
    generator; the design keeps this preset.
 
+4. A preset loop on the servo's own mirror: while preset is high a second differential pair
+   (0.2 uA tail, 1 MOhm degeneration) holds Vb1 at 4.42*Vt - 2.91*vrefn through a rhigh network
+   from Vb1 and vrefn, the servo's own tail is off, and the servo capacitor sits on the unit diode's
+   gate instead of vdd, so that the hand-over leaves no step. The ratios were fitted to the cycle
+   average at which the running converter settles at the three corners. settle_us came to 7.2 us
+   at tt, 5.0 us at ff_hot and 19.7 us at ss_cold (startup, schematic with the extracted core), with
+   stab at 73.6 / 78.6 / 82.6 deg and headroom at 81 / 74 / 68 mV. But `bufsettle` at ff_hot
+   stopped at 10.8 us, just after preset ends, with "timestep too small, trouble with node vrefp",
+   where the present design runs through; a bench that gives no figure fails the sign-off, so this
+   preset is not in the tree (kept as a candidate for the next release).
+
 The servo's crossover, which the capacitor network's lag limits to about 30 kHz, sets the time
-that the corners need. The next step is a servo gain raised only while preset is high, with the
-loop's stability checked at that gain, or a preset level that tracks the follower's Vsg four times
-over.
+that the corners need without a preset that lands close. A `dc` run at ss_cold with the controller
+hiding two conversions instead of one (a private build of the RTL with SKIP=2) gave beta 1.7215,
+inside the row, and dc_error 5.12 LSB instead of 53.8: with the present preset the second hidden
+conversion is what ss_cold needs, at 20 us more in every converter bench.
 
 ## A figure from an aborted transient
 
@@ -257,4 +269,28 @@ it reads 0.25 mV above the staircase: the comparator keeps a trace of the earlie
 integration nodes (sample 1 at -8.0 mV gave d = 0 after a strobe at -16 mV and d = 1 after -8.5 and
 -8.25 mV, with pa - pb at the strobe 6.503 mV against 6.425 mV). The 3 sigma figure moves from 13.62
 to 13.64 mV. kb_cmp is not changed in this release.
+
+## Layout: the Cf plates on node i
+
+The extracted core's loop fit left 0.6 mV rms a cycle against 0.3 mV for the schematic (two
+conversions of `loopfit` at tt: schematic 0.298 mV, extracted kb_buf alone 0.295 mV, extracted
+kb_sc alone 0.635 mV). The Cf plates couple 7.0 fF a side to node i, 5.6 fF from the top plate and
+1.4 fF from the bottom plate; about half of it is where Ch units border Cf units in the array and
+the rest is on the side tracks. Runs on copies of the extracted netlist with classes of couplings
+moved to vss located it: with the Cf bottom plate's coupling moved the residue fell to 0.40 mV, with
+every coupling between signal nets moved to 0.29 mV, as the schematic.
+
+Two effects follow. In phi1 the Cf bottom plate moves to VM while node i holds X, so node i read in
+phi1 carries about 1 mV times the decision just taken; the fit read node i in phi1 (tools/loopfit.py)
+and took that for noise, which set beta 0.6% and the step 1.2% high. Read at the end of phi2 the
+extracted loop leaves 0.27 to 0.30 mV, as the schematic does. The real error is in the first cycle:
+Cf floats through the sample and keeps the last conversion's voltages, and at the first phi1 the
+7 fF carry their jump onto the held input. Input-referred it fits 6.8 mV/V times vin less 13.0 mV/V
+times the previous conversion's final residue (within 0.15 mV over 16 conversions in 5 extracted
+runs), up to about 3 mV, and no loop constant takes it out. It is why dc_error and function miss at
+tt. Driving Cf's phi2 switches from the s2 lines, so that Cf stays between i and o through the
+sample, took the term from -12.98 to 0.04 mV/V (five conversions at tt on a scratch layout that
+passed the core's DRC and LVS). A side map with two Ch-Cf borders instead of five and a vss track
+between the Cf bottom track and node i halve the couplings. Neither is in this release: both change
+the extracted core, and the loop constants must then be fitted again at the end of phi2.
 
