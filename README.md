@@ -49,11 +49,8 @@ be accurate.
 ## Results
 
 Every figure below comes from the testbench named in its row, in one run of `.ci/run` on a clean
-clone (`signoff run`, schematic blocks with the drawn core kb_sc and kb_buf extracted, capacitance
-only). That run was made before the loop constants were refitted and before the `cmp` bench's fine
-staircase got a shorter step, so the `dc` and `conv` errors and beta below are that run's words
-decoded with this release's constants, and the comparator's offset comes from a rerun of `cmp` at
-tt after the fix. `signoff/pending` lists every row that is not met or not built.
+clone of commit de89f9f (`signoff run`, schematic blocks with the drawn core kb_sc and kb_buf
+extracted, capacitance only). `signoff/pending` lists every row that is not met or not built.
 
 | row | limit | tt | ss_cold | ff_hot | testbench | status |
 |---|---|---|---|---|---|---|
@@ -65,9 +62,9 @@ tt after the fix. `signoff/pending` lists every row that is not met or not built
 | buffer_settling | at most 0.3 mV | 0.054 | 15.3 | 2.51 | bufsettle | open at ss_cold and ff_hot |
 | headroom_buffer | at least 50 mV | 79.3 | 74.0 | 55.1 | bufgain | met |
 | headroom_switch | at most 10 kOhm | 3.66 | 9.34 | 3.16 | switches | met |
-| comparator_offset | 3 sigma at most 25 mV | 13.6 (30 samples) | | | cmp | met |
+| comparator_offset | 3 sigma at most 25 mV | 13.64 (30 samples) | | | cmp | met |
 | stability | at least 60 deg | 68.6 | 78.9 | 63.2 | stab | met |
-| startup | at most 10 us | 12.5 | no settled state | no settled state | startup | open after three attempts |
+| startup | at most 10 us | 12.5 | no settled state | no settled state | startup | open after four attempts |
 | power | at most 20 uW | analog alone 16.0 | | | power | open: no total_uw yet |
 | sndr, model_beta | | | | | model | not built |
 | logic and flow rows | | | | | ctrl, flow | not built |
