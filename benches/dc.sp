@@ -47,10 +47,10 @@ let half = v(vdd)[length(v(vdd)) - 1] / 2
 set one = 1
 set zero = 0
 echo "kb_vr 0.32" > words.txt
-* Loop constants of the extracted core from make loopfit at tt (A 0.9800, beta 1.7069).
-echo "kb_loop cs_par 60.83e-15" >> words.txt
-echo "kb_loop inject 11.84e-15" >> words.txt
-echo "kb_loop g_in 1.0123" >> words.txt
+* Loop constants of the extracted core from make loopfit at tt (A 0.9799, beta 1.6953, node i read at the end of phi2).
+echo "kb_loop cs_par 73.56e-15" >> words.txt
+echo "kb_loop inject 8.62e-15" >> words.txt
+echo "kb_loop g_in 0.9949" >> words.txt
 
 * WORDS FROM THE CODE REGISTER
 set names = ( known dc1 dc2 dc3 )

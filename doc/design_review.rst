@@ -167,8 +167,8 @@ is not complete, the row says so and the item stands in ``signoff/pending``.
      - Smaller o-side top-plate switches; the loop constants are fitted once at tt on the extracted
        core (``make loopfit``) and used at every corner. The drawn array still carries about three
        times the planned 20 fF, and its Cf plates couple 7 fF a side to node i, which carries up to
-       3 mV of the previous conversion onto the held input; the fix (Cf's phi2 switches on the s2
-       lines) is located but not drawn (``doc/failures.md``).
+       3 mV of the previous conversion onto the held input. Cf's phi2 switches are now on the s2
+       lines, so Cf never floats, and the constants are fitted at the end of phi2 (``doc/failures.md``).
      - ``dc`` and ``conv`` at the three corners.
    * - R20
      - The bit-order check refused good dies at low beta with a threshold offset.

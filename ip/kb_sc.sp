@@ -1,3 +1,5 @@
+* The p2 lines are ports for the clock generator's sake only: every phi2 switch of the array is on
+* the s2 lines (sample or phi2). Node i couples 7 fF a side to the Cf plates in the drawn array.
 .subckt kb_sc vdd vss vinp vinn ip in op on vb1 vmp vmn s_l s_lb s2_e s2_eb s2_l s2_lb p1_e p1_eb p1_l p1_lb p2_e p2_eb p2_l p2_lb
 
 * POSITIVE SIDE
@@ -10,9 +12,9 @@ XSsop op cspt p1_e p1_eb vdd vss kb_sc_tgt $ Cs top to o
 XMsbp cspb s2_l vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ Cs bottom to vss: 1.5 kOhm at 0 V
 XSsvp vb1 cspb p1_l p1_lb vdd vss kb_sc_tgo $ Cs bottom to vb1: Vb1 settles from 0.32 to 0.86 V over the corners, across the dead band
 XSfop op cfpt p1_e p1_eb vdd vss kb_sc_tgt $ Cf top to o
-XSfip cfpt ip p2_e p2_eb vdd vss kb_sc_swi $ Cf top to i
+XSfip cfpt ip s2_e s2_eb vdd vss kb_sc_swi $ Cf top to i in sample and phi2: Cf never floats, so no earlier conversion's charge couples onto the held input
 XSfmp vmp cfpb p1_l p1_lb vdd vss kb_sc_tgo $ Cf bottom to VM
-XSfbp cfpb op p2_l p2_lb vdd vss kb_sc_tgo $ Cf bottom to o
+XSfbp cfpb op s2_l s2_lb vdd vss kb_sc_tgo $ Cf bottom to o in sample and phi2, as its top switch
 
 * NEGATIVE SIDE
 XChn in vss cap_cmim w=8.11u l=8.11u m=5 $ 0.5 pF: holds X(n); kT/Ch is 129 uV differential
@@ -24,9 +26,9 @@ XSson on csnt p1_e p1_eb vdd vss kb_sc_tgt $ Cs top to o
 XMsbn csnb s2_l vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ Cs bottom to vss: 1.5 kOhm at 0 V
 XSsvn vb1 csnb p1_l p1_lb vdd vss kb_sc_tgo $ Cs bottom to vb1: Vb1 settles from 0.32 to 0.86 V over the corners, across the dead band
 XSfon on cfnt p1_e p1_eb vdd vss kb_sc_tgt $ Cf top to o
-XSfin cfnt in p2_e p2_eb vdd vss kb_sc_swi $ Cf top to i
+XSfin cfnt in s2_e s2_eb vdd vss kb_sc_swi $ Cf top to i in sample and phi2: Cf never floats, so no earlier conversion's charge couples onto the held input
 XSfmn vmn cfnb p1_l p1_lb vdd vss kb_sc_tgo $ Cf bottom to VM
-XSfbn cfnb on p2_l p2_lb vdd vss kb_sc_tgo $ Cf bottom to o
+XSfbn cfnb on s2_l s2_lb vdd vss kb_sc_tgo $ Cf bottom to o in sample and phi2, as its top switch
 .ends kb_sc
 
 * SWITCHES

@@ -30,7 +30,12 @@ def simulate():
 def fit(data, model=DESIGN):
     """A, beta and Cf*Vr/D by least squares from the held and driven levels, then cs_par and inject.
 
-    Node i is read while it holds X(n) in phi1, o at the end of phi1 and the decision from the latch.
+    X(n) is node i at the end of each phi2, when Ch, Cs and Cf share their charge on it; o is read at
+    the end of phi1 and the decision from the latch. The gain A comes from i and o both in phi1. Node
+    i is not read in phi1 for the loop, because there the plates of Cf, which move at the phase edge,
+    couple a term that follows the previous decision onto it. The held input X(0) is never read: at
+    the end of the sample node i is still on vin, so g_in comes from the first phi2, through
+    X(1) = beta*g_in*vin - s(0)*Cf*Vr/D with the beta and step of the later cycles.
     """
     time = data.scale
     ip, inn, op, on, decision = data.vectors
@@ -39,24 +44,27 @@ def fit(data, model=DESIGN):
     def at(wave, t):
         return np.interp(t, time, wave)
 
-    held, driven, signs, sampled = [], [], [], []
+    held, driven, shared, signs, sampled = [], [], [], [], []
     for index, vin in enumerate(INPUTS):
         start = FIRST + index * 20e-6
         cycles = start + np.arange(1, 25) * PERIOD
-        x = at(ip, cycles + 0.2e-6) - at(inn, cycles + 0.2e-6)
+        x = at(ip, cycles + PERIOD - 0.02e-6) - at(inn, cycles + PERIOD - 0.02e-6)  # X(1) to X(24)
+        x_phi1 = at(ip, cycles + 0.2e-6) - at(inn, cycles + 0.2e-6)
         o = at(op, cycles + 0.39e-6) - at(on, cycles + 0.39e-6)
         s = np.where(at(decision, cycles + 0.2e-6) > level, 1.0, -1.0)
-        held.append(x)
+        held.append(x_phi1)
         driven.append(o)
+        shared.append(x)
         signs.append(s)
-        sampled.append((x[0], vin))
+        sampled.append((x[0], s[0], vin))
 
     gain = np.polyfit(np.concatenate(held), np.concatenate(driven), 1)[0]
-    rows = np.vstack([np.concatenate([x[:-1] for x in held]), -np.concatenate([s[:-1] for s in signs])]).T
-    target = np.concatenate([x[1:] for x in held])
+    rows = np.vstack([np.concatenate([x[:-1] for x in shared]), -np.concatenate([s[1:] for s in signs])]).T
+    target = np.concatenate([x[1:] for x in shared])
     (beta, step), *_ = np.linalg.lstsq(rows, target, rcond=None)
     residue = target - rows @ np.array([beta, step])
-    g_in = np.polyfit([vin for _, vin in sampled], [x for x, _ in sampled], 1)[0]
+    held_input = [(x + s * step) / beta for x, s, _ in sampled]
+    g_in = np.polyfit([vin for _, _, vin in sampled], held_input, 1)[0]
 
     d = model.cf * model.vr / step
     p = beta * d

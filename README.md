@@ -100,7 +100,8 @@ that every failure is on the pending list. `.ci/run` builds everything, runs the
 
 Other targets: `make layout` draws the core into `build/layout/`, `make gmid` writes gm/ID tables
 to `build/gmid/`, `make loopfit` fits the decoder's loop constants from a run of the whole converter
-at tt, `make mismatch` converts with ten fixed mismatch seeds and writes `doc/mismatch.md`, and
+at tt, `make mismatch` converts with ten fixed mismatch seeds and writes `doc/mismatch.md`
+(`python3 tools/mismatch.py --decode` decodes the last run's words again after a refit), and
 `make crossings` runs each block's bench at the corner crossings and writes `doc/crossings.md`.
 
 ## Layout of the repository

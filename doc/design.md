@@ -4,7 +4,8 @@
 
 A conversion is one sample cycle and 24 bit cycles of the 1.25 MHz clock. In phi1 node i holds
 X(n) on Ch while Cs and Cf charge from the buffer output o; in phi2 Cs and Cf move onto node i and
-charge sharing gives
+charge sharing gives (in the sample Cs and Cf are on node i as in phi2, so that no plate floats and
+no earlier conversion reaches the held input)
 
     D*X(n+1) = P*X(n) - Cf*s(n)*Vr
     P = Ch + Cp + A*(Cs' + Cf + Cinj)      D = Ch + Cp + Cs' + (1 - A)*Cf
@@ -14,10 +15,10 @@ parasitics, and Cinj the charge per volt of o that the o-side switches leave on 
 The decoder solves vin = K*sum(s(n)*beta^-n) with K = Cf*Vr/(D*g_in), A taken from beta through the
 same P and D. The moving parasitics and g_in are fitted once at tt from the `loopfit` bench (five
 conversions of the whole converter with the extracted core), and the same constants decode every
-corner. The fit in use gave A = 0.980, beta = 1.707, cs_par = 60.8 fF, inject = 11.8 fF and
-g_in = 1.012, with 0.68 mV rms left over the 120 cycles. That run used xtrtol=7 in a private copy
-of the configuration, to halve its time; `make loopfit` runs the committed configuration, without
-it.
+corner. Node i is read for the fit at the end of each phi2, when the three capacitors share their
+charge on it, and g_in comes from the first phi2 (`tools/loopfit.py`). The fit in use (`make loopfit`
+at tt on 2026-12-21, the committed configuration) gave A = 0.9799, beta = 1.6953, cs_par = 73.56 fF,
+inject = 8.62 fF and g_in = 0.9949, with 0.27 mV rms left over the 115 transitions.
 
 Capacitors are 100 fF cap_cmim units: Ch and Cs 5 units, Cf 8 units a side, so beta is 1.8 at
 A = 1 and about 1.71 with the follower's A of 0.98 and the drawn array's parasitics.
@@ -134,10 +135,10 @@ tapped to its follower's source. The sense resistors are 20 straight rhigh strip
 
 | cell | size | extracted capacitance per side |
 |---|---|---|
-| kb_sc | 148.2 x 105.5 um | node i 29.9 fF, Cs top 23.8 fF, Cf top 36.1 fF, o 11.8 fF |
+| kb_sc | 148.2 x 106.5 um | node i 29.9 fF, Cs top 23.8 fF, Cf top 36.1 fF, o 11.8 fF |
 | kb_buf | 152.2 x 37.7 um | o 35.8 and 38.5 fF, i 6.0 and 6.2 fF |
 
-The core (kb_buf above kb_sc) is 152.2 x 147.2 um. `signoff run signoff/core.toml` passes DRC,
+The core (kb_buf above kb_sc) is 152.2 x 148.2 um. `signoff run signoff/core.toml` passes DRC,
 LVS, extraction (capacitance only) and the core's own gain row (0.981, 0.983 and 0.975 at tt,
 ss_cold and ff_hot, extracted). The parasitics on node i and the moving plates are about three
 times the 20 fF planned, and kb_buf's two outputs differ by 2.7 fF. `doc/core_layout.png` is the

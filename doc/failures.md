@@ -291,6 +291,17 @@ runs), up to about 3 mV, and no loop constant takes it out. It is why dc_error a
 tt. Driving Cf's phi2 switches from the s2 lines, so that Cf stays between i and o through the
 sample, took the term from -12.98 to 0.04 mV/V (five conversions at tt on a scratch layout that
 passed the core's DRC and LVS). A side map with two Ch-Cf borders instead of five and a vss track
-between the Cf bottom track and node i halve the couplings. Neither is in this release: both change
-the extracted core, and the loop constants must then be fitted again at the end of phi2.
+between the Cf bottom track and node i halve the couplings.
+
+Fix (third attempt at dc_error): Cf's top switch to i and bottom switch to o are now on the s2 lines
+(sample or phi2), in `ip/kb_sc.sp` and `layout/core.py`; the side map stays as it was. The core
+passes DRC and LVS (`signoff run signoff/core.toml`; the core's gain row reads 0.981, 0.983 and
+0.975 as before). `tools/loopfit.py` reads X(n) at the end of each phi2 and takes g_in from the
+first phi2. A first version of it read X(0) at the end of the sample, where node i is still on vin,
+so g_in came out as 1.00000 and the first transition carried the sampling error (2.2 mV at +0.27 V);
+reading X(1) to X(24) and solving the first transition for g_in gave `make loopfit` at tt
+(2026-12-21) A 0.9799, beta 1.6953, cs_par 73.56 fF, inject 8.62 fF, g_in 0.9949 and 0.27 mV rms
+over 115 transitions, as the schematic core. The words of a conv run at tt with the new core
+(`signoff sim ... conv --corner tt`, started with the earlier constants) decode with these to
+0.27 LSB (2.17 LSB with the earlier ones).
 
