@@ -1,6 +1,7 @@
 * kirbeta clock generator testbench
 .include ../ip/kb_clkgen.sp
 .include ../ip/kb_cmp.sp
+.include ../ip/kb_sc.sp
 
 * OPTIONS
 * Edges are timed to tens of ps. With the default reltol of 1e-3 a single step spanned several
@@ -26,21 +27,26 @@ Rstben stbensrc stb_en 1k
 XCLK vdd vss ph_s ph_1 ph_2 stb_en s_l s_lb s2_e s2_eb s2_l s2_lb p1_e p1_eb p1_l p1_lb p2_e p2_eb p2_l p2_lb stb kb_clkgen
 
 * SWITCH GATE LOADS
-* Two long-channel transmission gates a drive, up to 30 fF with wiring
-XWs_l s_l vss cparasitic c=30f
-XWs_lb s_lb vss cparasitic c=30f
-XWs2_e s2_e vss cparasitic c=30f
-XWs2_eb s2_eb vss cparasitic c=30f
-XWs2_l s2_l vss cparasitic c=30f
-XWs2_lb s2_lb vss cparasitic c=30f
-XWp1_e p1_e vss cparasitic c=30f
-XWp1_eb p1_eb vss cparasitic c=30f
-XWp1_l p1_l vss cparasitic c=30f
-XWp1_lb p1_lb vss cparasitic c=30f
-XWp2_e p2_e vss cparasitic c=30f
-XWp2_eb p2_eb vss cparasitic c=30f
-XWp2_l p2_l vss cparasitic c=30f
-XWp2_lb p2_lb vss cparasitic c=30f
+* The generator drives the array it serves: kb_sc itself, with its signal nodes held at node i's
+* level (inputs and i) and at o's (o, Vb1 and VM), and 10 fF a line for the wiring between them.
+Vlo lo 0 DC 0.23
+Vhi hi 0 DC 0.7
+XSC vdd vss lo lo lo lo hi hi hi hi hi s_l s_lb s2_e s2_eb s2_l s2_lb
++ p1_e p1_eb p1_l p1_lb p2_e p2_eb p2_l p2_lb kb_sc
+XWs_l s_l vss cparasitic c=10f
+XWs_lb s_lb vss cparasitic c=10f
+XWs2_e s2_e vss cparasitic c=10f
+XWs2_eb s2_eb vss cparasitic c=10f
+XWs2_l s2_l vss cparasitic c=10f
+XWs2_lb s2_lb vss cparasitic c=10f
+XWp1_e p1_e vss cparasitic c=10f
+XWp1_eb p1_eb vss cparasitic c=10f
+XWp1_l p1_l vss cparasitic c=10f
+XWp1_lb p1_lb vss cparasitic c=10f
+XWp2_e p2_e vss cparasitic c=10f
+XWp2_eb p2_eb vss cparasitic c=10f
+XWp2_l p2_l vss cparasitic c=10f
+XWp2_lb p2_lb vss cparasitic c=10f
 
 * STROBE LOAD
 * A definite input keeps the comparator from sitting metastable through phi1.

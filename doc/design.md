@@ -32,7 +32,7 @@ A = 1 and about 1.71 with the follower's A of 0.98 and the drawn array's parasit
 | kb_sc | Ch, Cs, Cf per side; node i switches NMOS 1/0.5 with half-width dummies; o-side top switches 1.5/3 at L = 0.3u; long-channel gates on the bottom plates | none |
 | kb_cmp | four-input StrongARM with a weak tail, SR latch and drivers | dynamic |
 | kb_refmux | four transmission gates | none |
-| kb_clkgen | non-overlap by feedback from the switch drives, RC gaps and 3 ns early/late delays, strobe window | about 1.8 uA |
+| kb_clkgen | non-overlap by feedback from the switch drives, RC gaps and 3 ns early/late delays, strobe window | 2.4 uA average, driving the array |
 | kb_ctrl | phases, decision register, code register with valid, test stream, preset count | d_cosim |
 
 The top plates are the ones whose charge reaches node i, so their switches open first on the early
@@ -80,6 +80,25 @@ network, and its residue sweep (schematic).
 VM is 0.68 or 1.00 V. In the running converter Vb1 settles higher than the averaged model gives
 (0.73 to 0.89 V over a conversion at tt in the `startup` bench): the sample cycle leaves the plates
 unswitched for 800 ns, so Vb1 rises by up to 160 mV and recovers over the next cycles.
+
+## Clock generator timing
+
+The `clkgen` bench drives kb_sc itself (extracted, its signal nodes held at 0.23 and 0.7 V) with
+10 fF of wiring a line, through two sample cycles and the phases between them. From
+`signoff sim signoff/kirbeta.toml clkgen --corner C` on 2026-12-21 (schematic kb_clkgen and kb_cmp,
+extracted kb_sc), the least of each timing over the run and the average supply:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gap between phases (ns) | 19.46 | 29.38 | 11.97 |
+| early edge ahead of the late one (ns) | 3.25 | 4.33 | 2.65 |
+| strobe window (ns) | 19.64 | 33.97 | 9.71 |
+| strobe end ahead of the first phi1 switch (ns) | 9.63 | 6.84 | 9.79 |
+| supply (uW) | 2.87 | 2.12 | 4.52 |
+
+With the uniform 30 fF a line that the bench used before, the gaps were 0.2 to 0.4 ns longer and
+the supply 0.9 to 1.1 uW lower; the s2 lines now also carry Cf's switches and p1_lb the largest
+gates (8 um2 of PMOS).
 
 ## Leakage into node i
 
