@@ -305,3 +305,13 @@ over 115 transitions, as the schematic core. The words of a conv run at tt with 
 (`signoff sim ... conv --corner tt`, started with the earlier constants) decode with these to
 0.27 LSB (2.17 LSB with the earlier ones).
 
+
+## Switch bench after the Cf change
+
+The first whole run after Cf's phi2 switches moved to the s2 lines read headroom_switch as 2.3e6,
+1.3e7 and 4.7e5 kOhm at tt, ss_cold and ff_hot: the `switches` bench still turned on p2_e and p2_l
+for Cf's paths, which now open nothing. With s2_e on, the Cs and Cf top switches to i conduct side
+by side, so the bench now holds each top plate at the swept level with its own source and reads
+every top-plate switch alone (1 mV across it), and the Cf bottom path has a sweep of its own with
+s2_l on. The figures are those of before: 3.66, 9.34 and 3.16 kOhm (`signoff sim ... switches`
+at the three corners).
