@@ -145,7 +145,7 @@ is not complete, the row says so and the item stands in ``signoff/pending``.
      - Half of the analog power was overhead (20.8 uW).
      - breaks power
      - Standing Vb1 load removed, one replica for both Vt outputs, units nearer their nominal
-       current: 16.0 uW at tt. Not fixed: still above the 10 uW aimed at, and the lean clock
+       current: 15.8 uW at tt. Not fixed: still above the 10 uW aimed at, and the lean clock
        generator that was to save about 1 uA was withdrawn (``doc/failures.md``).
      - ``power`` (``analog_uw``).
    * - R18
@@ -169,6 +169,7 @@ is not complete, the row says so and the item stands in ``signoff/pending``.
        times the planned 20 fF, and its Cf plates couple 7 fF a side to node i, which carries up to
        3 mV of the previous conversion onto the held input. Cf's phi2 switches are now on the s2
        lines, so Cf never floats, and the constants are fitted at the end of phi2 (``doc/failures.md``).
+       dc_error is met at tt and ff_hot (0.53 and 1.58 LSB); ss_cold misses through the start-up.
      - ``dc`` and ``conv`` at the three corners.
    * - R20
      - The bit-order check refused good dies at low beta with a threshold offset.

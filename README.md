@@ -49,23 +49,23 @@ be accurate.
 ## Results
 
 Every figure below comes from the testbench named in its row, in one run of `.ci/run` on a clean
-clone of commit de89f9f (`signoff run`, schematic blocks with the drawn core kb_sc and kb_buf
+clone of commit 00e556c (`signoff run`, schematic blocks with the drawn core kb_sc and kb_buf
 extracted, capacitance only). `signoff/pending` lists every row that is not met or not built.
 
 | row | limit | tt | ss_cold | ff_hot | testbench | status |
 |---|---|---|---|---|---|---|
-| function_tt | at most 2 LSB | 2.12 | | | conv | open |
-| function | at most 2 LSB | 2.12 | 72.7 | 2.59 | conv | open at every corner |
-| dc_error | at most 2 LSB | 3.86 | 53.8 | 6.84 | dc | open at every corner |
-| beta | 1.40 to 1.80 | 1.708 | 1.914 | 1.662 | dc | open at ss_cold |
+| function_tt | at most 2 LSB | 0.27 | | | conv | met |
+| function | at most 2 LSB | 0.27 | 74.1 | 1.08 | conv | open at ss_cold |
+| dc_error | at most 2 LSB | 0.53 | 51.0 | 1.58 | dc | open at ss_cold |
+| beta | 1.40 to 1.80 | 1.698 | 1.924 | 1.661 | dc | open at ss_cold |
 | buffer_gain | at least 0.85 V/V | 0.981 | 0.983 | 0.974 | bufgain | met |
-| buffer_settling | at most 0.3 mV | 0.054 | 15.3 | 2.51 | bufsettle | open at ss_cold and ff_hot |
+| buffer_settling | at most 0.3 mV | 0.067 | 36.5 | 2.50 | bufsettle | open at ss_cold and ff_hot |
 | headroom_buffer | at least 50 mV | 79.3 | 74.0 | 55.1 | bufgain | met |
 | headroom_switch | at most 10 kOhm | 3.66 | 9.34 | 3.16 | switches | met |
 | comparator_offset | 3 sigma at most 25 mV | 13.64 (30 samples) | | | cmp | met |
 | stability | at least 60 deg | 68.6 | 78.9 | 63.2 | stab | met |
-| startup | at most 10 us | 12.5 | no settled state | no settled state | startup | open after four attempts |
-| power | at most 20 uW | analog alone 16.0 | | | power | open: no total_uw yet |
+| startup | at most 10 us | 12.7 | no settled state | no settled state | startup | open after four attempts |
+| power | at most 20 uW | analog alone 15.8 | | | power | open: no total_uw yet |
 | sndr, model_beta | | | | | model | not built |
 | logic and flow rows | | | | | ctrl, flow | not built |
 
@@ -77,7 +77,12 @@ capacitor network. The DC and conversion errors are decoded with one set of loop
 at tt (`make loopfit`, see `doc/design.md`).
 
 The level servo settles too slowly at the corners. At ss_cold it has not brought node i to its level
-after 20 us, which is what breaks buffer_settling there and what the start-up row measures. The
+after 20 us, which is what breaks buffer_settling there and what the start-up row measures, and the
+known input's conversion there starts with fourteen ones, which breaks beta, dc_error and function
+at ss_cold. With ten fixed mismatch seeds at tt (`make mismatch`, `doc/mismatch.md`) the tester's
+two-point procedure decodes the three DC inputs within 0.87 LSB; the one-point procedure, which
+cannot tell an input offset from the radix, reaches 16.9 LSB on a seed with 5.7 mV of offset
+(offset sigma 2.4 mV). The
 findings and attempts are in `doc/failures.md`, the corner crossings in `doc/crossings.md`, and the
 layout in `doc/design.md`.
 

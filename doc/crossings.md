@@ -13,9 +13,9 @@ against the opposite transistors (ff with wcs at 1.32 V and 85 C, ss with bcs at
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | least incremental differential gain of the buffer over the whole residue range, loaded as in the converter | at least 0.85 | 0.97201 | V/V | ff_low_vdd | 0.97201 | 0.98562 | met on the schematic |
-| distance of the buffer's differential output from its final value 400 ns after phi2 rises, on a full-scale residue step | at most 0.3 | 3.67 | mV | ss_high_vdd | 0.4858 | 3.67 | missed on the schematic |
+| distance of the buffer's differential output from its final value 400 ns after phi2 rises, on a full-scale residue step | at most 0.3 | 5.4344 | mV | ss_high_vdd | 0.4863 | 5.4344 | missed on the schematic |
 | least margin of \|Vds\| over \|Vdsat\| of the buffer's transistors over the whole residue range | at least 50 | 36.264 | mV | ff_low_vdd | 36.264 | 127.3 | missed on the schematic |
-| largest on-resistance of any signal switch over the whole residue and input range | at most 10 | 9.3363 | kOhm | ss_bcs_passives | 3.164 | 9.3363 | met on the schematic |
+| largest on-resistance of any signal switch over the whole residue and input range | at most 10 | 9.3356 | kOhm | ss_bcs_passives | 3.159 | 9.3356 | met on the schematic |
 | least phase margin of the buffer's common-mode loops (common-mode feedback and level servo), loaded as in the converter | at least 60 | 63.708 | deg | ss_bcs_passives | 63.708 | 78.773 | met on the schematic |
 
 ## bufgain
@@ -35,13 +35,13 @@ against the opposite transistors (ff with wcs at 1.32 V and 85 C, ss with bcs at
 
 | figure | ss_high_vdd | ff_low_vdd | ff_wcs_passives | ss_bcs_passives |
 |---|---|---|---|---|
-| ron_kohm | 3.44695 | 5.20601 | 3.164 | 9.33633 |
+| ron_kohm | 3.4469 | 5.20126 | 3.15896 | 9.3356 |
 
 ## bufsettle
 
 | figure | ss_high_vdd | ff_low_vdd | ff_wcs_passives | ss_bcs_passives |
 |---|---|---|---|---|
-| error_mv | 3.67 | 1.0653 | 2.1253 | 0.4858 |
+| error_mv | 5.4344 | 1.0609 | 2.1565 | 0.4863 |
 
 ## cmp
 
@@ -57,10 +57,10 @@ against the opposite transistors (ff with wcs at 1.32 V and 85 C, ss with bcs at
 
 | figure | ss_high_vdd | ff_low_vdd | ff_wcs_passives | ss_bcs_passives |
 |---|---|---|---|---|
-| close_skew_ns | 0.016 | 0.016 | 0.012 | 0.024 |
-| early_ns | 3.968 | 2.764 | 3.797 | 3.244 |
-| gap_ns | 28.267 | 12.458 | 21.492 | 17.226 |
-| stb_lead_ns | 12.064 | 8.028 | 16.849 | 4.485 |
-| stb_ns | 4.892 | 3.621 | 4.434 | 4.719 |
-| stb_width_ns | 28.609 | 11.16 | 17.401 | 19.138 |
-| supply_uw | 2.3329 | 1.90988 | 4.1253 | 1.29046 |
+| close_skew_ns | 0.026 | 0.027 | 0.022 | 0.032 |
+| early_ns | 3.884 | 2.684 | 3.753 | 3.114 |
+| gap_ns | 27.925 | 12.151 | 21.291 | 16.856 |
+| stb_lead_ns | 12.113 | 8.087 | 16.878 | 4.568 |
+| stb_ns | 5.241 | 3.996 | 4.67 | 5.347 |
+| stb_width_ns | 28.607 | 11.158 | 17.397 | 19.152 |
+| supply_uw | 3.39966 | 2.68363 | 5.20798 | 2.03973 |

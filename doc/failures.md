@@ -303,7 +303,13 @@ reading X(1) to X(24) and solving the first transition for g_in gave `make loopf
 (2026-12-21) A 0.9799, beta 1.6953, cs_par 73.56 fF, inject 8.62 fF, g_in 0.9949 and 0.27 mV rms
 over 115 transitions, as the schematic core. The words of a conv run at tt with the new core
 (`signoff sim ... conv --corner tt`, started with the earlier constants) decode with these to
-0.27 LSB (2.17 LSB with the earlier ones).
+0.27 LSB (2.17 LSB with the earlier ones). In the whole `.ci/run` on commit 00e556c, dc_error reads
+0.53, 50.95 and 1.58 LSB and function 0.27, 74.07 and 1.08 LSB at tt, ss_cold and ff_hot (3.86,
+53.8, 6.84 and 2.12, 72.7, 2.59 before): met at tt and ff_hot. At ss_cold the known input's word
+still starts with fourteen ones because the level servo has not settled (see "Start-up").
+buffer_settling at ss_cold rose in the same run from 15.3 to 36.5 mV, and at the ss, 1.32 V, 0 C
+crossing from 3.67 to 5.43 mV; with Cf on node i and o through the sample the servo sees a different
+load in that cycle, but the rise was not analysed further.
 
 
 ## Switch bench after the Cf change
