@@ -166,8 +166,8 @@ hiding two conversions instead of one (a private build of the RTL with SKIP=2) g
 inside the row, and dc_error 5.12 LSB instead of 53.8: with the present preset the second hidden
 conversion is what ss_cold needs, at 20 us more in every converter bench. The same private build on
 the core with Cf on the s2 lines and the constants refitted at the end of phi2 (scratch
-configuration, `dc` at ss_cold, 121.5 us) gave beta 1.6928 and dc_error 0.94 LSB, both inside
-their rows; it is not in the tree, because the converter benches and the whole run would need
+configuration, `dc` at ss_cold, 121.5 us) gave beta 1.6928 and dc_error 0.94 LSB, and `conv` at
+ss_cold (141.5 us) function 0.95 LSB, all inside their rows; it is not in the tree, because the converter benches and the whole run would need
 checking again at every corner.
 
 ## A figure from an aborted transient
