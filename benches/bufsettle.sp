@@ -66,11 +66,11 @@ Rinn innsrc vinn 1k
 Xbias vdd 0 ibias preset vrefn vcs vtout vb1 kb_bias
 Xbuf vdd 0 ip in op on vtout vcs vcs ibias kb_buf
 Xsc vdd 0 vinp vinn ip in op on vb1 vmp vmn s_l s_lb s2_e s2_eb s2_l s2_lb
-+ p1_e p1_eb p1_l p1_lb p2_e p2_eb p2_l p2_lb kb_sc
++ p1_e p1_eb p1_l p1_lb kb_sc
 Xcmp vdd 0 op on vth vth stb d db kb_cmp
 Xmux vdd 0 vrefp vrefn d db vmp vmn kb_refmux
 Xclk vdd 0 ph_s ph_1 ph_2 ph_1 s_l s_lb s2_e s2_eb s2_l s2_lb
-+ p1_e p1_eb p1_l p1_lb p2_e p2_eb p2_l p2_lb stb kb_clkgen
++ p1_e p1_eb p1_l p1_lb stb kb_clkgen
 
 .control
 set num_threads=1

@@ -24,7 +24,7 @@ Rph1 ph1src ph_1 1k
 Rstben stbensrc stb_en 1k
 
 * DEVICE UNDER TEST
-XCLK vdd vss ph_s ph_1 ph_2 stb_en s_l s_lb s2_e s2_eb s2_l s2_lb p1_e p1_eb p1_l p1_lb p2_e p2_eb p2_l p2_lb stb kb_clkgen
+XCLK vdd vss ph_s ph_1 ph_2 stb_en s_l s_lb s2_e s2_eb s2_l s2_lb p1_e p1_eb p1_l p1_lb stb kb_clkgen
 
 * SWITCH GATE LOADS
 * The generator drives the array it serves: kb_sc itself, with its signal nodes held at node i's
@@ -32,7 +32,7 @@ XCLK vdd vss ph_s ph_1 ph_2 stb_en s_l s_lb s2_e s2_eb s2_l s2_lb p1_e p1_eb p1_
 Vlo lo 0 DC 0.23
 Vhi hi 0 DC 0.7
 XSC vdd vss lo lo lo lo hi hi hi hi hi s_l s_lb s2_e s2_eb s2_l s2_lb
-+ p1_e p1_eb p1_l p1_lb p2_e p2_eb p2_l p2_lb kb_sc
++ p1_e p1_eb p1_l p1_lb kb_sc
 XWs_l s_l vss cparasitic c=10f
 XWs_lb s_lb vss cparasitic c=10f
 XWs2_e s2_e vss cparasitic c=10f
@@ -43,10 +43,6 @@ XWp1_e p1_e vss cparasitic c=10f
 XWp1_eb p1_eb vss cparasitic c=10f
 XWp1_l p1_l vss cparasitic c=10f
 XWp1_lb p1_lb vss cparasitic c=10f
-XWp2_e p2_e vss cparasitic c=10f
-XWp2_eb p2_eb vss cparasitic c=10f
-XWp2_l p2_l vss cparasitic c=10f
-XWp2_lb p2_lb vss cparasitic c=10f
 
 * STROBE LOAD
 * A definite input keeps the comparator from sitting metastable through phi1.
@@ -61,12 +57,12 @@ XWdb db vss cparasitic c=30f
 * OPERATING POINT
 * The enables feed back through every switch drive; without a start near phi2 the operating
 * point needs source stepping and can fail.
-.nodeset v(p2_e)={vdd} v(p2_l)={vdd} v(s2_e)={vdd} v(s2_l)={vdd} v(p1_e)=0 v(p1_l)=0 v(s_l)=0
-.nodeset v(p2_eb)=0 v(p2_lb)=0 v(s2_eb)=0 v(s2_lb)=0 v(p1_eb)={vdd} v(p1_lb)={vdd} v(s_lb)={vdd} v(stb)=0
+.nodeset v(s2_e)={vdd} v(s2_l)={vdd} v(p1_e)=0 v(p1_l)=0 v(s_l)=0
+.nodeset v(s2_eb)=0 v(s2_lb)=0 v(p1_eb)={vdd} v(p1_lb)={vdd} v(s_lb)={vdd} v(stb)=0
 
 .control
 set num_threads=1
-save ph_1 stb s_l s_lb s2_e s2_eb s2_l s2_lb p1_e p1_eb p1_l p1_lb p2_e p2_eb p2_l p2_lb vdd#branch
+save ph_1 stb s_l s_lb s2_e s2_eb s2_l s2_lb p1_e p1_eb p1_l p1_lb vdd#branch
 tran 1n 4100n 0 50n
 let half = 0.5*vecmax(v(ph_1))
 let fails = 0
@@ -126,7 +122,7 @@ foreach edge 2000
   let to = from + 100n
   let lastopen = 0
   let firstclose = 1
-  foreach sig p2_e p2_l s2_e s2_l
+  foreach sig s2_e s2_l
     let tx = -1
     let ty = -1
     meas tran tx when v($sig)=$&half fall=1 from=$&from to=$&to
@@ -145,8 +141,6 @@ foreach edge 2000
     let firstclose = (close_$sig lt firstclose) ? close_$sig : firstclose
   end
   let gap = (firstclose - lastopen lt gap) ? firstclose - lastopen : gap
-  let lead = open_p2_l - open_p2_e
-  let early = (lead lt early) ? lead : early
   let lead = open_s2_l - open_s2_e
   let early = (lead lt early) ? lead : early
   let lag = abs(close_p1_l - close_p1_e)
@@ -178,7 +172,7 @@ foreach edge 1600 2400 4000
     let open_$sig = (tx gt ty) ? tx : ty
     let lastopen = (open_$sig gt lastopen) ? open_$sig : lastopen
   end
-  foreach sig p2_e p2_l s2_e s2_l
+  foreach sig s2_e s2_l
     let tx = -1
     let ty = -1
     meas tran tx when v($sig)=$&half rise=1 from=$&from to=$&to
@@ -190,8 +184,6 @@ foreach edge 1600 2400 4000
   let gap = (firstclose - lastopen lt gap) ? firstclose - lastopen : gap
   let lead = open_p1_l - open_p1_e
   let early = (lead lt early) ? lead : early
-  let lag = abs(close_p2_l - close_p2_e)
-  let skew = (lag gt skew) ? lag : skew
   let lag = abs(close_s2_l - close_s2_e)
   let skew = (lag gt skew) ? lag : skew
   let tph = -1
@@ -203,33 +195,15 @@ foreach edge 1600 2400 4000
 end
 
 * PHI2 TO SAMPLE
-* Cs stays on i and vss: s2 must not open.
+* No switch opens here. The sample switch closes, and Cs stays on i and vss: s2 must not open.
 foreach edge 400 2800
   let from = $edge*1n
   let to = from + 100n
-  let lastopen = 0
-  let firstclose = 1
-  foreach sig p2_e p2_l
-    let tx = -1
-    let ty = -1
-    meas tran tx when v($sig)=$&half fall=1 from=$&from to=$&to
-    meas tran ty when v({$sig}b)=$&half rise=1 from=$&from to=$&to
-    let fails = fails + (tx lt 0) + (ty lt 0)
-    let open_$sig = (tx gt ty) ? tx : ty
-    let lastopen = (open_$sig gt lastopen) ? open_$sig : lastopen
-  end
-  foreach sig s_l
-    let tx = -1
-    let ty = -1
-    meas tran tx when v($sig)=$&half rise=1 from=$&from to=$&to
-    meas tran ty when v({$sig}b)=$&half fall=1 from=$&from to=$&to
-    let fails = fails + (tx lt 0) + (ty lt 0)
-    let close_$sig = (tx lt ty) ? tx : ty
-    let firstclose = (close_$sig lt firstclose) ? close_$sig : firstclose
-  end
-  let gap = (firstclose - lastopen lt gap) ? firstclose - lastopen : gap
-  let lead = open_p2_l - open_p2_e
-  let early = (lead lt early) ? lead : early
+  let tx = -1
+  let ty = -1
+  meas tran tx when v(s_l)=$&half rise=1 from=$&from to=$&to
+  meas tran ty when v(s_lb)=$&half fall=1 from=$&from to=$&to
+  let fails = fails + (tx lt 0) + (ty lt 0)
   foreach sig s2_e s2_l
     let low = -1
     let high = 10

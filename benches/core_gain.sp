@@ -11,7 +11,7 @@ Xbias vdd 0 ibias preset vrefn vcs vt vb1 kb_bias
 * CORE
 Xbuf vdd 0 ip in op on vt vcs vcs ibias kb_buf
 Xsc vdd 0 vinp vinn ip in op on vb1 vmp vmn s_l s_lb s2_e s2_eb s2_l s2_lb
-+ p1_e p1_eb p1_l p1_lb p2_e p2_eb p2_l p2_lb kb_sc
++ p1_e p1_eb p1_l p1_lb kb_sc
 
 * PHASES HELD IN PHI1
 Vhigh high 0 {vdd}
@@ -22,13 +22,9 @@ Rp1lb p1_lb 0 1k
 Rsl s_l 0 1k
 Rs2e s2_e 0 1k
 Rs2l s2_l 0 1k
-Rp2e p2_e 0 1k
-Rp2l p2_l 0 1k
 Rslb high s_lb 1k
 Rs2eb high s2_eb 1k
 Rs2lb high s2_lb 1k
-Rp2eb high p2_eb 1k
-Rp2lb high p2_lb 1k
 
 * REFERENCES AND INPUTS
 Vrefp vrefp 0 1.0

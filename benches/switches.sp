@@ -8,15 +8,11 @@ Vs2e s2_e 0 0
 Vs2l s2_l 0 0
 Vp1e p1_e 0 0
 Vp1l p1_l 0 0
-Vp2e p2_e 0 0
-Vp2l p2_l 0 0
 Bslb s_lb 0 v = {vdd} - v(s_l)
 Bs2eb s2_eb 0 v = {vdd} - v(s2_e)
 Bs2lb s2_lb 0 v = {vdd} - v(s2_l)
 Bp1eb p1_eb 0 v = {vdd} - v(p1_e)
 Bp1lb p1_lb 0 v = {vdd} - v(p1_l)
-Bp2eb p2_eb 0 v = {vdd} - v(p2_e)
-Bp2lb p2_lb 0 v = {vdd} - v(p2_l)
 
 * DUT
 * One end of each path sits 1 mV above the swept level, the other at it; node i is
@@ -38,7 +34,7 @@ Vbottom xsc.cspb level 0
 Vcstop xsc.cspt level 0
 Vcftop xsc.cfpt level 0
 Xsc vdd 0 vinp vinn ip in op on vb1 vmp vmn s_l s_lb s2_e s2_eb s2_l s2_lb
-+ p1_e p1_eb p1_l p1_lb p2_e p2_eb p2_l p2_lb kb_sc
++ p1_e p1_eb p1_l p1_lb kb_sc
 
 * REFERENCE MUX
 Vd d 0 {vdd}

@@ -1,4 +1,4 @@
-.subckt kb_clkgen vdd vss ph_s ph_1 ph_2 stb_en s_l s_lb s2_e s2_eb s2_l s2_lb p1_e p1_eb p1_l p1_lb p2_e p2_eb p2_l p2_lb stb
+.subckt kb_clkgen vdd vss ph_s ph_1 ph_2 stb_en s_l s_lb s2_e s2_eb s2_l s2_lb p1_e p1_eb p1_l p1_lb stb
 
 * GATES
 .subckt kb_clkgen_inv a y vdd vss
@@ -104,16 +104,11 @@ XD2 l lb vdd vss kb_clkgen_drv
 .ends kb_clkgen_late
 
 * PHI1 ENABLE
-* The complements rise last, so phi2 and sample count as open only once all three have risen.
-XOPEN p2_lb s2_lb s_lb open2b vdd vss kb_clkgen_nand3
+* The complements rise last, so the s2 and sample switches count as open only once both have risen.
+XOPEN s2_lb s_lb open2b vdd vss kb_clkgen_nand2
 XIO open2b open2 vdd vss kb_clkgen_inv
 XN1 ph_1 open2 en1b vdd vss kb_clkgen_nand2
 XI1 en1b en1 vdd vss kb_clkgen_inv
-
-* PHI2 ENABLE
-XF2 p1_l s_l free2 vdd vss kb_clkgen_nor2
-XN2 ph_2 free2 en2b vdd vss kb_clkgen_nand2
-XI2 en2b en2 vdd vss kb_clkgen_inv
 
 * SAMPLE OR PHI2 ENABLE
 * ph_2 falls as ph_s rises. The NOR's parallel pull-downs keep idle2 low through the crossing,
@@ -122,21 +117,19 @@ XO ph_2 ph_s idle2 vdd vss kb_clkgen_nor2
 XENS2 idle2 p1_l ens2 vdd vss kb_clkgen_nor2
 
 * SAMPLE ENABLE
-XFS p1_l p2_l frees vdd vss kb_clkgen_nor2
-XNS ph_s frees ensb vdd vss kb_clkgen_nand2
+* Sample follows phi2, whose switches stay closed into it, so it waits only for the phi1 switches
+* to open, on p1_lb, which rises last.
+XNS ph_s p1_lb ensb vdd vss kb_clkgen_nand2
 XIS ensb ens vdd vss kb_clkgen_inv
 
 * GAPS
 XC1 en1 c1 early1 vdd vss kb_clkgen_closetap
-XC2 en2 c2 vdd vss kb_clkgen_close
 XCS2 ens2 cs2 vdd vss kb_clkgen_close
 XCS ens cs vdd vss kb_clkgen_close
 
 * SWITCH DRIVES
 XE1 c1 p1_e p1_eb vdd vss kb_clkgen_early
 XL1 c1 p1_l p1_lb vdd vss kb_clkgen_late
-XE2 c2 p2_e p2_eb vdd vss kb_clkgen_early
-XL2 c2 p2_l p2_lb vdd vss kb_clkgen_late
 XES2 cs2 s2_e s2_eb vdd vss kb_clkgen_early
 XLS2 cs2 s2_l s2_lb vdd vss kb_clkgen_late
 XLS cs s_l s_lb vdd vss kb_clkgen_late

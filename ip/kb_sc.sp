@@ -1,7 +1,5 @@
-* No switch here uses the p2 lines any more: every phi2 switch of the array is on the s2 lines
-* (sample or phi2). The p2 ports stay so that kb_top, the benches and the drawn pins keep their
-* order. Node i couples 7 fF a side to the Cf plates in the drawn array.
-.subckt kb_sc vdd vss vinp vinn ip in op on vb1 vmp vmn s_l s_lb s2_e s2_eb s2_l s2_lb p1_e p1_eb p1_l p1_lb p2_e p2_eb p2_l p2_lb
+* Node i couples 7 fF a side to the Cf plates in the drawn array.
+.subckt kb_sc vdd vss vinp vinn ip in op on vb1 vmp vmn s_l s_lb s2_e s2_eb s2_l s2_lb p1_e p1_eb p1_l p1_lb
 
 * POSITIVE SIDE
 XChp ip vss cap_cmim w=8.11u l=8.11u m=5 $ 0.5 pF: holds X(n); kT/Ch is 129 uV differential

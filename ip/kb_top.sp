@@ -8,11 +8,11 @@
 Xbias vdd vss ibias preset vrefn vcs vtout vb1 kb_bias
 Xbuf vdd vss ip in op on vtout vcs vcs ibias kb_buf
 Xsc vdd vss vinp vinn ip in op on vb1 vmp vmn s_l s_lb s2_e s2_eb s2_l s2_lb
-+ p1_e p1_eb p1_l p1_lb p2_e p2_eb p2_l p2_lb kb_sc
++ p1_e p1_eb p1_l p1_lb kb_sc
 Xcmp vdd vss op on vthp vthn stb d db kb_cmp
 Xmux vdd vss vrefp vrefn d db vmp vmn kb_refmux
 Xclk vdd vss ph_s ph_1 ph_2 stb_en s_l s_lb s2_e s2_eb s2_l s2_lb
-+ p1_e p1_eb p1_l p1_lb p2_e p2_eb p2_l p2_lb stb kb_clkgen
++ p1_e p1_eb p1_l p1_lb stb kb_clkgen
 
 * WIRE LOADS
 XWvb1 vb1 vss cparasitic c=10f

@@ -411,8 +411,7 @@ def sc_devices(side):
     return pmos, nmos
 
 
-SC_GATES = ["s_l", "s_lb", "s2_e", "s2_eb", "s2_l", "s2_lb", "p1_e", "p1_eb", "p1_l", "p1_lb",
-            "p2_e", "p2_eb", "p2_l", "p2_lb"]
+SC_GATES = ["s_l", "s_lb", "s2_e", "s2_eb", "s2_l", "s2_lb", "p1_e", "p1_eb", "p1_l", "p1_lb"]
 SC_SHARED = ["vdd", "vss", "vb1"] + SC_GATES
 SC_PORTS = ["vdd", "vss", "vinp", "vinn", "ip", "in", "op", "on", "vb1", "vmp", "vmn"] + SC_GATES
 # Signal tracks from the devices towards the array, with their spacing before them. The plate nets

@@ -32,7 +32,7 @@ A = 1 and about 1.71 with the follower's A of 0.98 and the drawn array's parasit
 | kb_sc | Ch, Cs, Cf per side; node i switches NMOS 1/0.5 with half-width dummies; o-side top switches 1.5/3 at L = 0.3u; long-channel gates on the bottom plates | none |
 | kb_cmp | four-input StrongARM with a weak tail, SR latch and drivers | dynamic |
 | kb_refmux | four transmission gates | none |
-| kb_clkgen | non-overlap by feedback from the switch drives, RC gaps and 3 ns early/late delays, strobe window | 2.4 uA average, driving the array |
+| kb_clkgen | phi1, s2 (sample or phi2) and sample switch drives, non-overlap by feedback from them, RC gaps and 3 ns early/late delays, strobe window | 2.2 uA average, driving the array |
 | kb_ctrl | phases, decision register, code register with valid, test stream, preset count | d_cosim |
 
 The top plates are the ones whose charge reaches node i, so their switches open first on the early
@@ -85,20 +85,27 @@ unswitched for 800 ns, so Vb1 rises by up to 160 mV and recovers over the next c
 
 The `clkgen` bench drives kb_sc itself (extracted, its signal nodes held at 0.23 and 0.7 V) with
 10 fF of wiring a line, through two sample cycles and the phases between them. From
-`signoff sim signoff/kirbeta.toml clkgen --corner C` on 2026-12-21 (schematic kb_clkgen and kb_cmp,
-extracted kb_sc), the least of each timing over the run and the average supply:
+`signoff sim signoff/kirbeta.toml clkgen --corner tt,ss_cold,ff_hot` on 2026-12-21 (schematic
+kb_clkgen and kb_cmp, extracted kb_sc), the least of each timing over the run and the average supply:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gap between phases (ns) | 19.46 | 29.38 | 11.97 |
-| early edge ahead of the late one (ns) | 3.25 | 4.33 | 2.65 |
-| strobe window (ns) | 19.64 | 33.97 | 9.71 |
-| strobe end ahead of the first phi1 switch (ns) | 9.63 | 6.84 | 9.79 |
-| supply (uW) | 2.87 | 2.12 | 4.52 |
+| gap between phases (ns) | 19.50 | 29.31 | 12.02 |
+| early edge ahead of the late one (ns) | 3.24 | 4.31 | 2.64 |
+| strobe window (ns) | 19.64 | 33.92 | 9.71 |
+| strobe end ahead of the first phi1 switch (ns) | 9.64 | 6.85 | 9.80 |
+| supply (uW) | 2.64 | 1.79 | 3.64 |
 
-With the uniform 30 fF a line that the bench used before, the gaps were 0.2 to 0.4 ns longer and
-the supply 0.9 to 1.1 uW lower; the s2 lines now also carry Cf's switches and p1_lb the largest
-gates (8 um2 of PMOS).
+Every phi2 switch is on the s2 lines, which stay closed from phi2 into sample, so no switch opens
+at the phi2 to sample edge. The bench checks there that s2 stays closed and that the sample switch
+closes, which it does 19.8, 30.2 and 12.3 ns after ph_s rises at tt, ss_cold and ff_hot. Phi1
+waits for s2_lb and s_lb, and the sample switch for p1_lb. The s2 lines carry Cs's and Cf's switches
+and p1_lb the largest gates (8 um2 of PMOS).
+
+The generator used to drive a separate set of phi2 lines (p2) as well, which no switch used, and
+the sample switch waited for them to open. With them the same command gave gaps of 19.46, 29.38 and
+11.97 ns, strobe windows of 19.64, 33.97 and 9.71 ns and a supply of 2.87, 2.12 and 4.52 uW at tt,
+ss_cold and ff_hot, and the sample switch closed 23.8, 35.3 and 15.4 ns after ph_s rose.
 
 ## Leakage into node i
 
@@ -133,14 +140,19 @@ bench at tt (reset, the first cycles) took, in iterations:
 With the first release's clock generator back in place, a 42 us run of the converter with the drawn
 core took 175,000 to 183,000 iterations at the three corners with xtrtol=7.
 
-A 6 us slice of `dc` at tt on this release's netlist, without xtrtol, shows where the time goes:
-35,327 iterations over 7,301 accepted and 2,845 rejected time points, about 470 time points a clock
-cycle, most of them within 30 ns of a clock edge. An iteration costs about 3.4 ms of model evaluation
-with the schematic core and 3.9 ms with the drawn core, whose sense resistors are 40 separate rhigh
-stripes after extraction. The clock generator holds 184 of the 296 MOS devices. The sign-off runs
-without xtrtol, which never stopped the converter's benches in the CI run (see `doc/failures.md`), so `dc`
-took about 48 minutes of one core a corner in the CI run and `conv` about 60, on a machine shared
-with other runs.
+A 6 us slice of `dc` at tt on an earlier netlist of this release, without xtrtol, shows where the
+time goes: 35,327 iterations over 7,301 accepted and 2,845 rejected time points, about 470 time
+points a clock cycle, most of them within 30 ns of a clock edge. An iteration costs about 3.4 ms of
+model evaluation with the schematic core and 3.9 ms with the drawn core, whose sense resistors are
+40 separate rhigh stripes after extraction. The clock generator held 184 of the 296 MOS devices
+then. The sign-off runs without xtrtol, which never stopped the converter's benches in the CI run
+(see `doc/failures.md`), so `dc` took about 48 minutes of one core a corner in the CI run and `conv`
+about 60, on a machine shared with other runs.
+
+Without its separate phi2 lines the clock generator holds 134 of the 246 MOS devices. We reran the
+6 us slice with the drawn core from the `dc` run folder of `signoff sim` (`tran 20n 6u 0 20n uic`,
+`.option acct` and `rusage all`). With the phi2 lines it took 35,548 iterations over 7,342 accepted
+and 2,878 rejected time points, and without them 33,566 iterations over 6,997 and 2,710.
 
 ## Layout of the core
 
@@ -154,10 +166,10 @@ tapped to its follower's source. The sense resistors are 20 straight rhigh strip
 
 | cell | size | extracted capacitance per side |
 |---|---|---|
-| kb_sc | 148.2 x 106.5 um | node i 29.9 fF, Cs top 23.8 fF, Cf top 36.1 fF, o 11.8 fF |
+| kb_sc | 143.4 x 102.3 um | node i 29.9 fF, Cs top 23.8 fF, Cf top 36.1 fF, o 11.8 fF |
 | kb_buf | 152.2 x 37.7 um | o 35.8 and 38.5 fF, i 6.0 and 6.2 fF |
 
-The core (kb_buf above kb_sc) is 152.2 x 148.2 um. `signoff run signoff/core.toml` passes DRC,
+The core (kb_buf above kb_sc) is 152.2 x 144.0 um. `signoff run signoff/core.toml` passes DRC,
 LVS, extraction (capacitance only) and the core's own gain row (0.981, 0.983 and 0.975 at tt,
 ss_cold and ff_hot, extracted). The parasitics on node i and the moving plates are about three
 times the 20 fF planned, and kb_buf's two outputs differ by 2.7 fF. `doc/core_layout.png` is the
