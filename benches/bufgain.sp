@@ -7,7 +7,7 @@ Rbias vdd ibias 10meg
 Vpreset preset 0 {vdd}
 
 * DUT
-Xbias vdd 0 ibias preset vrefn vcs vt vb1 kb_bias
+Xbias vdd 0 ibias preset preset vrefn vcs vt vb1 kb_bias
 Xbuf vdd 0 ip in op on vt vcs vcs ibias kb_buf
 
 * LOAD AS IN PHI1
@@ -34,7 +34,7 @@ Rn inx in 1k
 * testbench), so that its operating point gives the settled Vb1 and the margins of the servo and
 * the Vb1 driver. The Cs bottom plates draw 2*Cs*f*(Vb1 - o + i) from vb1.
 Vrun run 0 0
-Xbias2 vdd 0 ibias2 run vrefn vcs2 vt2 vb12 kb_bias
+Xbias2 vdd 0 ibias2 run run vrefn vcs2 vt2 vb12 kb_bias
 Ibias2 vdd ibias2 1u
 Rbias2 vdd ibias2 10meg
 Xbuf2 vdd 0 ip2 in2 op2 on2 vt2 vcs2 vcs2 ibias2 kb_buf

@@ -5,7 +5,7 @@ Vdd vdd 0 {vdd}
 Ibias vdd ibias 1u
 Rbias vdd ibias 10meg
 Vpreset preset 0 {vdd}
-Xbias vdd 0 ibias preset vrefn vcs vt vb1 kb_bias
+Xbias vdd 0 ibias preset preset vrefn vcs vt vb1 kb_bias
 
 * DUT
 * The loop opens between the amplifier output vcs and the current-source gates vcg. The
@@ -39,7 +39,7 @@ Rn cm in 1k
 * a = 0.29 per 800 ns cycle is a 0.65 us time constant, and the result reaches node i half a
 * cycle late. The Cs bottom plates draw 2*Cs*f*(Vb1 - o + i) from vb1, a load of 0.8 MOhm.
 Vrun run 0 0
-Xbias2 vdd 0 ibias2 run vrefn vcs2 vt2 vb12 kb_bias
+Xbias2 vdd 0 ibias2 run run vrefn vcs2 vt2 vb12 kb_bias
 Ibias2 vdd ibias2 1u
 Rbias2 vdd ibias2 10meg
 Xbuf2 vdd 0 ip2 in2 op2 on2 vt2 vcs2 vcs2 ibias2 kb_buf
@@ -60,6 +60,20 @@ XCsp2 op2 0 cap_cmim w=8.11u l=8.11u m=5
 XCsn2 on2 0 cap_cmim w=8.11u l=8.11u m=5
 XCfp2 op2 0 cap_cmim w=8.11u l=8.11u m=8
 XCfn2 on2 0 cap_cmim w=8.11u l=8.11u m=8
+
+* PRESET LOOP
+* A third copy runs with preset high and the loop out of sample, as in the eight cycles after
+* reset, with the plates' averaged load on vb1. Its loop closes inside kb_bias, so it is driven
+* at the divider's reference: with u = 0.6565*vrefn - Vt at the pair's input and k = 0.2340 the
+* divider's weight of Vb1, the closed-loop response H = vb1/u gives the loop gain L = -k*H/(1 + k*H).
+Vpre3 pre3 0 {vdd}
+Vrun3 run3 0 0
+Xbias3 vdd 0 ibias3 pre3 run3 vrefn3 vcs3 vt3 vb13 kb_bias
+Ibias3 vdd ibias3 1u
+Rbias3 vdd ibias3 10meg
+Vrefn3 vrefn3 0 dc 0.68 ac 1
+Vcs3 vcs3 0 {vdd/2}
+Gload3 vb13 0 cur='1.25u*(v(vb13) - v(vt3) + 0.227)'
 
 .control
 set num_threads=1
@@ -85,7 +99,19 @@ let servo_gain = mag[0]
 let servo_margin = 180 + servo_phase
 echo "level servo: dc gain $&servo_gain, unity at $&servo_unity Hz, margin $&servo_margin deg"
 
-let pm_deg = min(cmfb_margin, servo_margin)
+* PRESET LOOP
+let u = 0.6565 * v(vrefn3) - v(vt3)
+let h = v(vb13) / u
+let loop = -0.2340 * h / (1 + 0.2340 * h)
+let mag = abs(loop)
+let phase = 180 / pi * cph(loop)
+meas ac preset_unity when mag=1 fall=1
+meas ac preset_phase find phase when mag=1 fall=1
+let preset_gain = mag[0]
+let preset_margin = 180 + preset_phase
+echo "preset loop: dc gain $&preset_gain, unity at $&preset_unity Hz, margin $&preset_margin deg"
+
+let pm_deg = min(cmfb_margin, min(servo_margin, preset_margin))
 echo "pm_deg = $&pm_deg"
 .endc
 .end

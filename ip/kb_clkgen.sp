@@ -45,16 +45,6 @@ XMNB m1 b m2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=
 XMNC m2 c vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ same as XMNA
 .ends kb_clkgen_nand3
 
-* y = not((a or b) and c)
-.subckt kb_clkgen_oai21 a b c y vdd vss
-XMPA m a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series with XMPB: twice the inverter's width
-XMPB y b m vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as XMPA
-XMPC y c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ single pull-up, inverter size
-XMNA y a n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ in series with XMNC: twice the inverter's width
-XMNB y b n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as XMNA
-XMNC n c vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as XMNA
-.ends kb_clkgen_oai21
-
 * DELAYS
 * c follows en, but rises only after the RC of n has passed the slow inverter's trip point.
 .subckt kb_clkgen_close en c vdd vss

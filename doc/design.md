@@ -46,20 +46,37 @@ Node i's common-mode target is vrefn/3, from three equal rhigh segments, so it h
 every corner. The replica follower's gate sits on that tap and its source gives Vt, the target
 plus the follower's Vsg at the follower's own current density. The buffer holds its output common
 mode at Vt with its common-mode feedback, and the level servo moves Vb1 until that feedback draws
-its nominal current, which brings node i to the target. The servo is a 12 nA transconductor into
-2 pF with a 1.5 MOhm zero resistor, driving a PMOS pass device into Vb1. Vb1's load is the pair of
-Cs bottom plates, 1 pF switched at 1.25 MHz (about 0.8 MOhm), and a 0.25 uA sink for the corners
-where Vb1 sits below the follower's Vsg. The charge balance needs
+its nominal current, which brings node i to the target. The servo is a 9 nA transconductor into
+2 pF with a 1.5 MOhm zero resistor, driving a PMOS pass device (4/2 um) into Vb1. Vb1's load is the
+pair of Cs bottom plates, 1 pF switched at 1.25 MHz (about 0.8 MOhm), and a 0.25 uA sink for the
+corners where Vb1 sits below the follower's Vsg. The charge balance needs
 
     Vb1 = 4.2*Vsg + 1.6*icm - 1.6*VMcm
 
 which is about 0.3 V at ff_hot and 0.87 V at ss_cold; the Cs bottom plate reaches it through a
-long-channel transmission gate.
+long-channel transmission gate. No plate draws on Vb1 in the sample cycle, so the pass device and
+the sink are both switched off there. Before, the pass device charged the reservoir through that
+cycle and raised Vb1 by up to 0.16 V, which left it in triode at 1.08 V.
 
-After reset the controller holds `preset` for eight clock cycles while the loop already runs. Preset
-ties the servo output to the unit diode's gate, so the pass device starts at about the current that
-the plates draw at tt; the servo then trims the corner's difference at its own slow rate. The first
-conversion after reset is hidden.
+After reset the controller holds `preset` for eight clock cycles while the loop already runs. In
+that time a second differential pair on the servo's own mirror (0.12 uA tail) holds Vb1 at
+
+    Vb1 = 4.28*Vt - 2.81*vrefn
+
+through a rhigh divider from Vb1 and vrefn that is switched out after preset. The two coefficients
+are fitted to the cycle average of Vb1 in the settled converter at the three corners (`startup`
+bench, last conversion), within about 10 mV at each. The pair drives the servo's own integrator,
+and during preset 1.2 MOhm of the zero resistor is shorted, so the loop settles within a few cycles
+and the servo capacitor ends at the gate voltage that the servo needs. The servo's tail is off
+while the pair runs, and the pair's tail and the divider are off afterwards. While reset parks the
+loop in sample, the servo capacitor is held at the unit diode's gate, so the trim after reset
+starts from the same point whatever the supply ramp and the reset's length. The first conversion
+after reset is hidden.
+
+The `stab` bench shows three loops at every corner: the common-mode feedback, the servo through an
+averaged model of the capacitor network, and the preset loop. The preset loop closes inside
+kb_bias, so the bench drives it at vrefn and derives the loop gain from the closed-loop response
+(the formula is in the deck).
 
 ## Levels
 

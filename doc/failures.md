@@ -126,7 +126,7 @@ to another edge without removing it. Its mirror legs had also been sized for a 1
 had to grow sixteenfold when the bias diode became 8u/4u twice. The first release's clock generator,
 which never stopped in those benches, is back in place; the lean one is kept out of the tree.
 
-## Start-up (four attempts, row not met)
+## Start-up (five attempts, row not met)
 
 The startup row asks for the loop to settle within 10 us of the end of a 10 us supply ramp. The
 `startup` bench releases a one-cycle reset after the ramp and compares Vb1, node i's common mode
@@ -169,6 +169,36 @@ the core with Cf on the s2 lines and the constants refitted at the end of phi2 (
 configuration, `dc` at ss_cold, 121.5 us) gave beta 1.6928 and dc_error 0.94 LSB, and `conv` at
 ss_cold (141.5 us) function 0.95 LSB, all inside their rows; it is not in the tree, because the converter benches and the whole run would need
 checking again at every corner.
+
+5. A preset loop on Vb1, refitted on the running converter (in the tree). The review of the drawn
+   core found that the fourth attempt's scheme was sound and that the third's preset missed for two
+   reasons: the servo capacitor lagged the preset level behind its 1.5 MOhm zero resistor and
+   stepped vsv when preset fell, and one fixed current into the pass device cannot serve corners
+   whose need spans three to one. We took the steps one at a time, each with `signoff sim ...
+   startup --corner tt,ss_cold,ff_hot` (schematic with the extracted core):
+   - Shorting the zero resistor during preset alone gave 11.4 us at tt and still no settled state
+     at ss_cold (the output common mode 15.6 mV from the last conversion at the end of the first)
+     and ff_hot (node i 10.1 mV). `dc` at ss_cold gave beta 1.815 and dc_error 28.9 LSB, and
+     `bufsettle` at ss_cold 0.40 mV instead of 36.5 mV.
+   - A second pair on the servo's mirror that holds Vb1 at 4.42*Vt - 2.91*vrefn through a switched
+     divider, with a 0.2 uA tail and 1 MOhm of degeneration, had no headroom at ss_cold (the tail
+     node sat at 0.27 V and the pair passed about 20 nA). Without degeneration and with a 40 nA tail
+     the preset landed at tt (7.0 us) but not at ss_cold, where the pass device was in triode at
+     Vb1 = 0.95 V and the loop could not raise Vb1 within preset: `dc` at ss_cold still read fourteen
+     leading ones (beta 1.921).
+   - With the pass device widened to 4 um and switched off in the sample cycle (next entry), the
+     figures were 4.3, 19.8 and 15.7 us. The ratios were then refitted to the settled cycle average
+     (4.28*Vt - 2.81*vrefn, within 10 mV at the three corners).
+   - A `dc` run at ss_cold with its debug nodes saved showed that after the bench's 1 us reset the
+     servo capacitor sat at 0.77 V instead of the unit diode's 0.59 V, because the preset pair drove
+     its 0.12 uA through the hold switch, and that the integrator then needed most of the hidden
+     conversion. The hold switch is now four times wider, and 1.2 MOhm of the zero resistor is
+     shorted during preset, so that the loop's own integrator follows within a microsecond (the
+     `stab` bench's preset loop keeps 64 to 74 degrees).
+   The figures of the design in the tree are in the README. The loop now lands near the settled
+   level at every corner, but large steps at release still overshoot: at ff_hot Vb1 falls to 0.21 V
+   against 0.37 V after preset, node i's common mode rises to 0.28 V, and the servo needs about
+   10 us to recover. The row stays open after five attempts.
 
 ## A figure from an aborted transient
 
