@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work started, and a second review of the plan added three
-cases (C1 to C3). The first release was reviewed in turn (R13 to R21). Each finding is kept below
+cases (C1 to C3). The first release was reviewed in turn (R13 to R21), and so was the drawn core
+(R22 to R26). Each finding is kept below
 with its failing case, its severity, the fix, and the testbench or run that covers it. Where the fix
 is not complete, the row says so and the item stands in ``signoff/pending``.
 
@@ -122,16 +123,18 @@ is not complete, the row says so and the item stands in ``signoff/pending``.
      - breaks function at ss_cold; hides start-up
      - The controller holds ``preset`` for eight cycles after reset, however short the reset, while
        the loop already runs; ``startup`` releases a one-cycle reset after a 10 us ramp and times
-       Vb1, node i's common mode and the output common mode against the last conversion. Not met:
-       four attempts are recorded in ``doc/failures.md`` and the row stays pending. The fourth, a
-       preset loop on the servo's mirror, settled in 7.2, 19.7 and 5.0 us at tt, ss_cold and ff_hot
-       but stopped ``bufsettle`` at ff_hot with "timestep too small", and is not in the tree.
-     - ``startup``; ``tests/rtl`` (preset count, hidden conversion).
+       Vb1, node i's common mode and the output common mode against the last conversion. The fifth
+       attempt (R22, R23) converts the known input settled at every corner with one hidden
+       conversion, but the row is not met (12.85, 18.39 and 18.34 us) and stays pending after five
+       recorded attempts (``doc/failures.md``).
+     - ``startup``; ``dc`` and ``conv`` at ss_cold; ``tests/rtl`` (preset count, hidden conversion).
    * - R15
      - The 13 mV drift after phi2 at ff_hot was leakage into a hold node pushed to ground.
      - breaks buffer_settling at ff_hot
      - Node i now sits near 0.23 V at every corner; the leakage into it at ff_hot is listed device
-       by device in ``doc/design.md`` (the dummies' gate current dominates).
+       by device in ``doc/design.md`` (the dummies' gate current dominates). Not fixed: with the
+       servo settled, the on switches' gate current still moves node i by 3.1 mV/us through the
+       bench's long phi2, and the row reads 2.33 mV at ff_hot (``doc/failures.md``).
      - ``bufsettle`` at ff_hot; ``leakage`` bench (design, no row).
    * - R16
      - ``bufsettle`` ran on the preset level and ``switches`` swept the plan's ranges, not the
@@ -145,8 +148,9 @@ is not complete, the row says so and the item stands in ``signoff/pending``.
      - Half of the analog power was overhead (20.8 uW).
      - breaks power
      - Standing Vb1 load removed, one replica for both Vt outputs, units nearer their nominal
-       current: 15.8 uW at tt. Not fixed: still above the 10 uW aimed at, and the lean clock
-       generator that was to save about 1 uA was withdrawn (``doc/failures.md``).
+       current, and the clock generator's unused phi2 lines removed: 14.97 uW at tt. Not fixed:
+       still above the 10 uW aimed at after three recorded attempts, and the lean clock generator
+       that was to save about 1 uA was withdrawn (``doc/failures.md``).
      - ``power`` (``analog_uw``).
    * - R18
      - CI took 73 minutes on 8 cores and about 265 core-minutes.
@@ -159,7 +163,9 @@ is not complete, the row says so and the item stands in ``signoff/pending``.
        bridges, itl4=100, trapezoidal integration or gmin and rshunt stopped the same way. The
        ``switches`` bench (a floating top plate had stalled its operating point; now 920 instead of 860,000
        iterations), ``cmp`` (a binary search, a fifth) and ``bufsettle`` (one transient, a half)
-       are cheaper. Not fixed: the converter's benches still take well over 120 core-minutes.
+       are cheaper. The clock generator lost its unused phi2 lines (246 instead of 296 MOS
+       devices). A whole ``.ci/run`` on 8 cores now takes 17 minutes and 96.6 core-minutes, and
+       ``dc`` and ``conv`` 10.6 and 12.8 minutes of one core at their slowest corner.
      - ``.ci/run`` output; iteration counts in ``doc/design.md``.
    * - R19
      - The decoder's moving parasitics were 2.6 times the plan's budget.
@@ -169,7 +175,8 @@ is not complete, the row says so and the item stands in ``signoff/pending``.
        times the planned 20 fF, and its Cf plates couple 7 fF a side to node i, which carries up to
        3 mV of the previous conversion onto the held input. Cf's phi2 switches are now on the s2
        lines, so Cf never floats, and the constants are fitted at the end of phi2 (``doc/failures.md``).
-       dc_error is met at tt and ff_hot (0.53 and 1.58 LSB); ss_cold misses through the start-up.
+       With the preset of R22 and R23, dc_error is met at every corner (0.24, 0.85 and 1.81 LSB)
+       and function too (0.57, 0.77 and 1.18 LSB). The parasitics are not reduced.
      - ``dc`` and ``conv`` at the three corners.
    * - R20
      - The bit-order check refused good dies at low beta with a threshold offset.
@@ -183,3 +190,41 @@ is not complete, the row says so and the item stands in ``signoff/pending``.
      - Kept as the listed miss (one follower's wells on vdd, 0.897 at tt); a second fault taps both
        followers' wells to vdd in the layout and drops the gain to 0.806 at tt.
      - ``follower_bulk_vdd`` (listed miss) and ``followers_bulk_vdd`` faults on ``buffer_gain``.
+   * - R22
+     - The preset never reached the level servo's capacitor: behind its 1.5 MOhm zero resistor it
+       lagged the preset by about 3 us and stepped vsv by 87 mV at ss_cold when preset fell, and
+       the known input was converted unsettled (fourteen leading ones, beta 1.924).
+     - breaks beta, dc_error, function, buffer_settling and startup at ss_cold
+     - While reset parks the loop, the servo capacitor is held at the unit diode's gate; during
+       preset the preset loop (R23) drives it through 0.3 MOhm with the rest of the zero resistor
+       shorted, so it ends at the gate voltage that the servo needs.
+     - ``dc`` and ``conv`` at ss_cold (beta 1.693, 0.85 and 0.77 LSB), ``startup``.
+   * - R23
+     - One fixed preset current into the pass device cannot serve a need that spans three to one
+       over the corners.
+     - breaks startup at ff_hot and tt
+     - A second pair on the servo's mirror holds Vb1 at 4.28*Vt - 2.81*vrefn during preset, fitted
+       to the settled converter's cycle average at the three corners; the servo's tail is off
+       meanwhile. The step at the release of reset still overshoots, so ``startup`` misses.
+     - ``stab`` (the preset loop's margin, 63.8 to 74.5 degrees), ``startup``.
+   * - R24
+     - Vb1's ripple puts the pass device in triode at 1.08 V, and ``bufgain`` reads the headroom at
+       an averaged point that the converter never holds.
+     - hides a headroom failure at ss_cold
+     - Partly: the pass device is 4/2 um and stops, with the sink, in the sample cycle, so Vb1 no
+       longer rises there. Not fixed: Vb1 still swings from 0.834 to 1.057 V at ss_cold, and no
+       bench prints the margin over the running waveform. A 6 pF reservoir cost the servo its phase
+       margin and was withdrawn (``doc/failures.md``).
+     - ``bufgain`` (averaged point); the level table in ``doc/design.md``.
+   * - R25
+     - The estimator accepts known-input words that no working loop gives, such as fourteen leading
+       ones, and a tester would store the wrong beta.
+     - wrong calibration stored in production
+     - Open: the refusal is not built yet.
+     - none yet.
+   * - R26
+     - A clock stopped during the sample winds up the servo, and the words after it are flagged
+       valid.
+     - wrong codes after a clock pause
+     - Open: the servo's tail still runs while ph_s is high.
+     - none yet.

@@ -40,7 +40,7 @@ be accurate.
 | vtout | output | replica of the buffer's output common mode (Vt) for the thresholds |
 | ibias | input | 1 uA bias current into the macro |
 | clk | input | 1.25 MHz conversion clock, 25 cycles a conversion |
-| rst_n | input | active-low reset; the loop waits in sample, then runs with the level servo preset for eight clocks |
+| rst_n | input | active-low reset; the loop waits in sample, then runs with Vb1 held at its preset level for eight clocks |
 | test_mode | input | streams each finished conversion on tdo |
 | code[23:0] | output | decisions of the last conversion, b1 in code[23] |
 | valid | output | one clock high when code updates; held low for the first conversion after reset |
@@ -49,42 +49,44 @@ be accurate.
 ## Results
 
 Every figure below comes from the testbench named in its row, in one run of `.ci/run` on a clean
-clone of commit 00e556c (`signoff run`, schematic blocks with the drawn core kb_sc and kb_buf
+clone of commit c7c4da2 (`signoff run`, schematic blocks with the drawn core kb_sc and kb_buf
 extracted, capacitance only). `signoff/pending` lists every row that is not met or not built.
 
 | row | limit | tt | ss_cold | ff_hot | testbench | status |
 |---|---|---|---|---|---|---|
-| function_tt | at most 2 LSB | 0.27 | | | conv | met |
-| function | at most 2 LSB | 0.27 | 74.1 | 1.08 | conv | open at ss_cold |
-| dc_error | at most 2 LSB | 0.53 | 51.0 | 1.58 | dc | open at ss_cold |
-| beta | 1.40 to 1.80 | 1.698 | 1.924 | 1.661 | dc | open at ss_cold |
-| buffer_gain | at least 0.85 V/V | 0.981 | 0.983 | 0.974 | bufgain | met |
-| buffer_settling | at most 0.3 mV | 0.067 | 36.5 | 2.50 | bufsettle | open at ss_cold and ff_hot |
-| headroom_buffer | at least 50 mV | 79.3 | 74.0 | 55.1 | bufgain | met |
+| function_tt | at most 2 LSB | 0.57 | | | conv | met |
+| function | at most 2 LSB | 0.57 | 0.77 | 1.18 | conv | met |
+| dc_error | at most 2 LSB | 0.24 | 0.85 | 1.81 | dc | met |
+| beta | 1.40 to 1.80 | 1.694 | 1.693 | 1.662 | dc | met |
+| buffer_gain | at least 0.85 V/V | 0.980 | 0.983 | 0.972 | bufgain | met |
+| buffer_settling | at most 0.3 mV | 0.72 | 0.46 | 2.33 | bufsettle | open |
+| headroom_buffer | at least 50 mV | 94.1 | 81.4 | 68.5 | bufgain | met |
 | headroom_switch | at most 10 kOhm | 3.66 | 9.34 | 3.16 | switches | met |
 | comparator_offset | 3 sigma at most 25 mV | 13.64 (30 samples) | | | cmp | met |
-| stability | at least 60 deg | 68.6 | 78.9 | 63.2 | stab | met |
-| startup | at most 10 us | 12.7 | no settled state | no settled state | startup | open after four attempts |
-| power | at most 20 uW | analog alone 15.8 | | | power | open: no total_uw yet |
+| stability | at least 60 deg | 63.8 | 74.1 | 61.9 | stab | met |
+| startup | at most 10 us | 12.85 | 18.39 | 18.34 | startup | open after five attempts |
+| power | at most 20 uW | analog alone 14.97 | | | power | open: no total_uw yet |
 | sndr, model_beta | | | | | model | not built |
 | logic and flow rows | | | | | ctrl, flow | not built |
 
 The drawn core passes `signoff run signoff/core.toml`: DRC and LVS clean, and the buffer's gain
 extracted is 0.981, 0.983 and 0.975 at tt, ss_cold and ff_hot. The comparator's offset is the mean
 plus three sigma of 30 fixed-seed mismatch samples at tt. The stability figure is the least margin
-of the common-mode feedback and of the level servo, the servo through an averaged model of the
-capacitor network. The DC and conversion errors are decoded with one set of loop constants, fitted
-at tt (`make loopfit`, see `doc/design.md`).
+of three loops: the common-mode feedback, the level servo (through an averaged model of the
+capacitor network) and the preset loop. The DC and conversion errors are decoded with one set of
+loop constants, fitted at tt (`make loopfit`, see `doc/design.md`).
 
-The level servo settles too slowly at the corners. At ss_cold it has not brought node i to its level
-after 20 us, which is what breaks buffer_settling there and what the start-up row measures, and the
-known input's conversion there starts with fourteen ones, which breaks beta, dc_error and function
-at ss_cold. With ten fixed mismatch seeds at tt (`make mismatch`, `doc/mismatch.md`) the tester's
-two-point procedure decodes the three DC inputs within 0.87 LSB; the one-point procedure, which
-cannot tell an input offset from the radix, reaches 16.9 LSB on a seed with 5.7 mV of offset
-(offset sigma 2.4 mV). The
-findings and attempts are in `doc/failures.md`, the corner crossings in `doc/crossings.md`, and the
-layout in `doc/design.md`.
+After reset a preset loop holds Vb1 at the corner's own charge-balance level for eight cycles,
+and the first conversion is hidden, so the known input is converted with the level servo settled
+at every corner. The start-up row still misses, because the step at the release of reset
+overshoots before the slow servo takes over. buffer_settling misses at ff_hot through the gate
+current of the switches on node i, and at tt and ss_cold because the common mode is still settling
+400 ns after the first phi2. With ten fixed mismatch seeds at tt (`make mismatch`,
+`doc/mismatch.md`, run on an earlier design) the tester's two-point procedure decodes the three DC
+inputs within 0.87 LSB, and the one-point procedure, which cannot tell an input offset from the
+radix, reaches 16.9 LSB on a seed with 5.7 mV of offset (offset sigma 2.4 mV). The findings and
+attempts are in `doc/failures.md`, the corner crossings in `doc/crossings.md` (also from an
+earlier design), and the layout in `doc/design.md`.
 
 ## Use
 
@@ -94,14 +96,16 @@ tools and the kit are those of the machine image):
     make demo    # draws the core, converts three DC inputs at tt on transistors, prints the bits, beta and decoded values
     make test    # unit tests of the estimator, decoder and measurements, and the controller's tests
 
-`make demo` runs the `dc` testbench on the extracted core, about 50 minutes on one core.
+`make demo` runs the `dc` testbench on the extracted core, about 11 minutes on one core.
 
 The project needs `signoff`, the sign-off tool installed on the machine: `signoff run
 signoff/kirbeta.toml` runs every testbench at typical, slow and fast corners and holds each figure
 to the specification, and `signoff run signoff/core.toml` checks the drawn core (DRC, LVS,
 extraction and its own row). Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that every failure is on the pending list. `.ci/run` builds everything, runs the tests, runs
-`signoff run` on each configuration, prints `signoff/pending` and the run's wall and CPU time.
+`signoff run` on each configuration, prints `signoff/pending` and the run's wall and CPU time. On 8
+cores the whole run took 17 minutes of wall time and 96.6 core-minutes of CPU (commit c7c4da2), so
+a 2-core machine needs about an hour.
 
 Other targets: `make layout` draws the core into `build/layout/`, `make gmid` writes gm/ID tables
 to `build/gmid/`, `make loopfit` fits the decoder's loop constants from a run of the whole converter

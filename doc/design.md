@@ -27,7 +27,7 @@ A = 1 and about 1.71 with the follower's A of 0.98 and the drawn array's parasit
 
 | block | function | current at tt |
 |---|---|---|
-| kb_bias | NMOS mirror from ibias, PMOS unit diode, one replica follower for Vt and vtout, node i's target at vrefn/3, level servo with its Vb1 pass device, 0.25 uA Vb1 sink and preset | ibias 1.1, unit 0.7, replica 0.7, Vb1 driver 0.6 uA |
+| kb_bias | NMOS mirror from ibias, PMOS unit diode, one replica follower for Vt and vtout, node i's target at vrefn/3, level servo with its Vb1 pass device, 0.25 uA Vb1 sink, preset loop and its divider | ibias 1.1, unit 0.7, replica 0.7, Vb1 driver 0.57 uA (0.12 uA more during preset) |
 | kb_buf | two PMOS followers, W/L 18/1 in three fingers, bulk to source; PMOS current sources 12.5/2 under resistive common-mode sensing and a 0.25 uA amplifier | 2 x 3.2 + 0.2 uA |
 | kb_sc | Ch, Cs, Cf per side; node i switches NMOS 1/0.5 with half-width dummies; o-side top switches 1.5/3 at L = 0.3u; long-channel gates on the bottom plates | none |
 | kb_cmp | four-input StrongARM with a weak tail, SR latch and drivers | dynamic |
@@ -81,22 +81,28 @@ kb_bias, so the bench drives it at vrefn and derives the loop gain from the clos
 ## Levels
 
 From the `bufgain` bench, whose second copy closes the servo through the averaged capacitor
-network, and its residue sweep (schematic).
+network, and its residue sweep (schematic with the extracted buffer, CI run on commit c7c4da2). The
+follower current comes from the same bench before the Vb1 driver changed; the followers and their
+current sources were not changed since.
 
 | item | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| node i, common mode | 0.227 V | 0.228 V | 0.226 V |
+| node i, common mode | 0.226 V | 0.226 V | 0.215 V |
 | node i, swept range | 0.047 to 0.407 V | 0.047 to 0.407 V | 0.047 to 0.407 V |
-| node o, range | 0.433 to 0.786 V | 0.488 to 0.843 V | 0.354 to 0.705 V |
+| node o, range | 0.427 to 0.780 V | 0.486 to 0.840 V | 0.345 to 0.695 V |
 | Vt | 0.612 V | 0.668 V | 0.531 V |
-| Vb1, settled (averaged model) | 0.635 V | 0.869 V | 0.300 V |
+| Vb1, settled (averaged model) | 0.639 V | 0.872 V | 0.328 V |
+| Vb1 in the running converter, mean | 0.701 V | 0.957 V | 0.383 V |
+| Vb1 in the running converter, range | 0.620 to 0.796 V | 0.834 to 1.057 V | 0.347 to 0.427 V |
 | follower current | 3.18 uA | 2.77 uA | 3.70 uA |
-| least gain | 0.981 | 0.983 | 0.974 |
-| least saturation margin | 79 mV | 74 mV | 55 mV |
+| least gain | 0.980 | 0.983 | 0.972 |
+| least saturation margin | 94 mV | 81 mV | 69 mV |
 
-VM is 0.68 or 1.00 V. In the running converter Vb1 settles higher than the averaged model gives
-(0.73 to 0.89 V over a conversion at tt in the `startup` bench): the sample cycle leaves the plates
-unswitched for 800 ns, so Vb1 rises by up to 160 mV and recovers over the next cycles.
+VM is 0.68 or 1.00 V. The running converter's Vb1 comes from the `startup` bench's last conversion
+in the same CI run. Its mean sits above the averaged model's, because each phi1 draws about 0.4 pC
+from the 2 pF reservoir and the plates take Vb1 at the end of that droop. At ss_cold the top of the
+waveform, 1.057 V, leaves the pass device in triode for part of every cycle. The `bufgain` margin is
+read at the averaged point and does not show it.
 
 ## Clock generator timing
 
@@ -170,6 +176,12 @@ Without its separate phi2 lines the clock generator holds 134 of the 246 MOS dev
 6 us slice with the drawn core from the `dc` run folder of `signoff sim` (`tran 20n 6u 0 20n uic`,
 `.option acct` and `rusage all`). With the phi2 lines it took 35,548 iterations over 7,342 accepted
 and 2,878 rejected time points, and without them 33,566 iterations over 6,997 and 2,710.
+
+The whole `.ci/run` on a clean clone of commit c7c4da2 (8 cores, nothing else running) took
+1012 s of wall time and 5794 s of user and system CPU, 96.6 core-minutes. From the run folders'
+times, each run on one core: `dc` 610 to 637 s a corner, `conv` 734 to 769 s, `startup` 241 to
+262 s, `bufsettle` 118 to 138 s, `power` 251 s at tt, the 30 `cmp` samples 87 s in all, and
+`bufgain`, `stab` and `switches` under 6 s each. The converter's benches are about 90% of it.
 
 ## Layout of the core
 

@@ -194,11 +194,14 @@ checking again at every corner.
      its 0.12 uA through the hold switch, and that the integrator then needed most of the hidden
      conversion. The hold switch is now four times wider, and 1.2 MOhm of the zero resistor is
      shorted during preset, so that the loop's own integrator follows within a microsecond (the
-     `stab` bench's preset loop keeps 64 to 74 degrees).
-   The figures of the design in the tree are in the README. The loop now lands near the settled
-   level at every corner, but large steps at release still overshoot: at ff_hot Vb1 falls to 0.21 V
-   against 0.37 V after preset, node i's common mode rises to 0.28 V, and the servo needs about
-   10 us to recover. The row stays open after five attempts.
+     `stab` bench gives the preset loop 63.8, 74.5 and 70.9 degrees at tt, ss_cold and ff_hot).
+   In the whole `.ci/run` on commit c7c4da2 the row reads 12.85, 18.39 and 18.34 us at tt, ss_cold
+   and ff_hot. The loop now lands near the settled level at every corner, but the step at the
+   release of reset still overshoots: at ff_hot Vb1 falls to 0.21 V against 0.37 V after preset,
+   node i's common mode rises to 0.28 V, and the servo needs about 10 us to recover. The known
+   input is converted settled at every corner with one hidden conversion, so beta, dc_error and
+   function are met at ss_cold (1.693, 0.85 LSB and 0.77 LSB). The row stays open after five
+   attempts.
 
 ## A figure from an aborted transient
 
@@ -355,3 +358,98 @@ by side, so the bench now holds each top plate at the swept level with its own s
 every top-plate switch alone (1 mV across it), and the Cf bottom path has a sweep of its own with
 s2_l on. The figures are those of before: 3.66, 9.34 and 3.16 kOhm (`signoff sim ... switches`
 at the three corners).
+
+
+## Vb1 driver in triode at ss_cold
+
+In the running converter Vb1 averages about 0.95 V at ss_cold, and the pass device (2.75/2 um)
+charged the 2 pF reservoir through the sample cycle as well, where no plate draws on it. Vb1 then
+rose by up to 0.16 V in that cycle and the pass device sat in triode, so neither the servo nor a
+preset could move Vb1 quickly there (a `dc` run at ss_cold with the first preset loop still read
+fourteen leading ones). The pass device is now 4/2 um and stops, with the 0.25 uA sink, in every
+sample cycle after preset. The servo's tail went from 12 to 9 nA, because the wider device raised
+the servo's crossover (`stab` at ff_hot fell to 60.0 degrees with it at 12 nA), and its mirror load
+became 0.5/4 um, because at 9 nA the diode's margin in `bufgain` fell to 50.2 mV at ff_hot. `bufgain`
+and `stab` then read 94, 81 and 69 mV and 63.8, 74.1 and 61.9 degrees at tt, ss_cold and ff_hot.
+This is not enough. In the CI run on commit c7c4da2 the running converter's Vb1 swings from 0.834
+to 1.057 V at ss_cold (`startup`, last conversion), so the pass device is still in triode for
+part of every cycle, and no bench prints the margin over that waveform yet.
+
+## Larger Vb1 reservoir withdrawn
+
+A 6 pF reservoir would cut the ripple of each phi1 from about 0.2 V to 0.07 V. With the zero
+resistor scaled to 2.4 MOhm to cancel the lower pole, `stab` read 48.7 to 52.0 degrees for the
+servo, and 54.8 to 58.1 degrees with the servo's tail lowered to a third. The pole is a ratio of
+capacitors (the reservoir against the switched plates), but the zero is rhigh against a MIM
+capacitor, and rhigh moves by about a third over the corners, so the two drift apart at ff_hot and
+ss_cold. The 2 pF reservoir stays.
+
+## Vb1 sink through a long sample
+
+With the pass device switched off in the sample cycle but the sink left on, `bufsettle` at ss_cold
+read 4.14 mV. The bench's last sample lasts 2 us, and the 0.25 uA sink pulled Vb1 down by about
+0.25 V before the measured phi1. The sink now stops with the pass device, and Vb1 holds through the
+sample (0.48 mV at ss_cold).
+
+## Buffer settling at ff_hot: gate current into node i
+
+With the servo settled at ff_hot (`bufsettle`, Vb1 0.33 V and node i's common mode 0.23 V over the
+last free cycle), node i's differential voltage still drifts by 3.1 mV/us through the long phi2,
+and the output follows it. The switches that are on in phi2 (the Cs and Cf top switches and the
+sample switch's dummy) have their gates at 1.32 V over node i, and the kit's models give their
+thin-oxide gate current, about 1.8 nA/um2 at 85 C. It depends on the node's level, so at a
+full-scale residue (node i at about 0.12 and 0.33 V) the two sides differ. It is not settling of
+the buffer, but the bench reads it, and the row misses by a factor of eight (2.33 mV in the CI run
+on commit c7c4da2). Thick-oxide switches would remove it but do not pass 10 kOhm at 1.08 V and
+0 C. Not mended in this release.
+
+## Servo offset after the preset pair
+
+With the first preset pair in place, node i's settled common mode at ff_hot moved from 0.232 to
+0.213 V (`startup`, last conversion), a sign of a nanoamp into the 9 to 12 nA servo. The pair's
+tail is now switched off at its gate as well as in series, and the hold switch is off; node i then
+settles at 0.216 V at ff_hot. The remaining 11 mV below the target was not traced further.
+
+## Buffer settling at tt after the Vb1 driver change
+
+`bufsettle` at tt read 0.068 mV before the pass device and the sink stopped in the sample cycle,
+and 0.72 mV after (CI run on commit c7c4da2). With its wave saved at tt, node i's differential
+voltage still moves by 0.47 mV and the output's error against it by 0.25 mV after the 400 ns
+point, while vcs moves by 5 mV and node i's common mode by 4 mV. The common-mode feedback and the
+follower's gain are still settling from the step of the first phi2. Before the change, the bench's
+2 us sample charged Vb1 to 1.16 V, and node i's common mode after the measured phi2 was 0.166 V,
+a level that the running converter never holds (it runs at 0.23 V). The earlier figure was
+therefore read in a state that the converter does not reach, and the present one in the state it
+does. The DC rows at tt did not move (dc_error 0.24 LSB, function 0.57 LSB). Not mended in this
+release.
+
+## Analog power
+
+The analog macro drew 20.8 uW at tt in the first release. Three attempts since, each from the
+`power` bench (schematic with the extracted core):
+1. The standing Vb1 load went, one replica serves both Vt outputs, and the units run nearer their
+   nominal current (15.8 to 16.0 uW).
+2. A lean clock generator drew 1.08 uA against about 1.8 uA in its own bench, but stopped the
+   converter's transients (see "Lean clock generator withdrawn").
+3. The clock generator lost its phi2 lines, which no switch used any more: its supply in the
+   `clkgen` bench fell from 2.87 to 2.64 uW at tt, and the macro drew 14.97 uW in the CI run on
+   commit c7c4da2, with the preset loop and the wider Vb1 driver in place.
+The followers take 6.4 uA of the 12.5 uA, the bias input 1.1 uA and the clock generator about
+2.2 uA, and the clock generator's share is set by the switch gates that it drives at 1.25 MHz.
+The 10 uW that leaves room for the controller under the 20 uW row is not reached; the row itself
+waits for the controller in transistors.
+
+## Buffer settling (three attempts, row not met)
+
+The row asks for 0.3 mV at every corner and reads 0.72, 0.46 and 2.33 mV at tt, ss_cold and ff_hot
+in the CI run on commit c7c4da2. The attempts, each with `bufsettle` at the corners:
+1. The level plan of the second release put node i near 0.23 V at ff_hot, where leakage had pulled
+   it to ground: 12.96 mV fell to 2.5 mV ("Level servo unstable after the level change" and the
+   level table in `doc/design.md`).
+2. The preset loop of this release brings the servo to its level before the measured step:
+   36.5 mV at ss_cold fell to 0.46 mV ("Start-up", fifth attempt).
+3. A faster common-mode feedback, its 200 fF compensation capacitor halved (in `ip/kb_buf.sp` and
+   the layout, not kept): the loop's crossover moved from 530 to 616 kHz, because the current
+   sources' gates hold most of vcs's capacitance, and the row read 0.69, 0.46 and 2.39 mV.
+What is left is the gate current at ff_hot ("Buffer settling at ff_hot") and the common-mode
+settling of the first phi2 at tt and ss_cold ("Buffer settling at tt after the Vb1 driver change").
