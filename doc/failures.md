@@ -444,8 +444,8 @@ waits for the controller in transistors.
 The row asks for 0.3 mV at every corner and reads 0.72, 0.46 and 2.33 mV at tt, ss_cold and ff_hot
 in the CI run on commit c7c4da2. The attempts, each with `bufsettle` at the corners:
 1. The level plan of the second release put node i near 0.23 V at ff_hot, where leakage had pulled
-   it to ground: 12.96 mV fell to 2.5 mV ("Level servo unstable after the level change" and the
-   level table in `doc/design.md`).
+   it to ground: 12.96 mV ("Corner findings not yet mended") fell to 2.5 mV (R15 in
+   `doc/design_review.rst`, and the level table in `doc/design.md`).
 2. The preset loop of this release brings the servo to its level before the measured step:
    36.5 mV at ss_cold fell to 0.46 mV ("Start-up", fifth attempt).
 3. A faster common-mode feedback, its 200 fF compensation capacitor halved (in `ip/kb_buf.sp` and
