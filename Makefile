@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/kirbeta.toml
 STAMP := build/.setup
 
-.PHONY: all setup rtl layout gmid loopfit demo test signoff mismatch crossings clean
+.PHONY: all setup rtl layout gmid loopfit demo test signoff mismatch crossings clockstop clean
 
 all: rtl
 
@@ -55,6 +55,11 @@ mismatch: setup rtl layout
 
 crossings: setup rtl layout
 	$(PYTHON) tools/crossings.py $(CORES)
+
+# A clock held low for 20 us in a sample cycle at tt, then the next two words decoded
+clockstop: setup rtl layout
+	-signoff sim $(CONFIG) clockstop --corner tt --out build/clockstop
+	grep -E '^(word|beta|error_lsb)' build/clockstop/spec/clockstop/tt/post.log
 
 clean:
 	rm -rf build

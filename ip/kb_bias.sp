@@ -4,7 +4,10 @@
 XMn0 ibias ibias vss vss sg13_lv_nmos w=8u l=4u m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ takes ibias (1 uA); weak inversion keeps every copy's Vdsat near 0.1 V
 XMn1 vcsn ibias vss vss sg13_lv_nmos w=7.6u l=4u as=2.58p ad=2.58p ps=15.88u pd=15.88u $ 0.6 uA unit, so that the followers keep 2.5 uA at ss_cold; its high Vds adds a third
 XMn2 xst ibias vss vss sg13_lv_nmos w=0.5u l=14u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 9 nA: servo tail, sets its crossover
-XMst xs presetb xst vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ servo off while the preset loop runs
+XMst xs presetb xsu vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ servo off while the preset loop runs
+* The servo also stops in the sample cycle, where node i follows the input and nothing corrects
+* what it would integrate: a clock stopped in sample would otherwise wind it up.
+XMss xsu idleb xst vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ servo off in sample
 XMn3 vbs ibias vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.25 uA sink: Vb1 needs a pull-down where it sits below the follower's Vsg
 XWn ibias vss cparasitic c=5f
 
