@@ -4,10 +4,11 @@ import numpy as np
 import pytest
 
 from kirbeta.estimate import (
-    BRACKET, KNOWN_INPUT, check_order, estimate_beta, estimate_with_offset, leading_patterns, single_root,
-    solve_beta, worst_corner,
+    BRACKET, KNOWN_INPUT, UNITY_MARGIN, beta_limit, check_order, check_settled, estimate_beta,
+    estimate_with_offset, leading_patterns, leading_run, longest_run, single_root, solve_beta, worst_corner,
 )
 from kirbeta.loop import DESIGN, LSB, convert, decode
+from kirbeta.post import Word, Words, evaluate, loop_model
 
 NOISE = 150e-6  # rms differential
 
@@ -109,6 +110,87 @@ def test_order_check_over_beta_and_threshold():
     assert not refused, refused
     assert not reversed_passed, reversed_passed
     assert worst < 2e-3
+
+
+# UNSETTLED CONVERSIONS
+
+# the loop constants that benches/dc.sp writes as kb_loop lines
+FITTED_CONSTANTS = {"cs_par": 73.56e-15, "inject": 8.62e-15, "g_in": 0.9949}
+FITTED = loop_model(Words(vr=0.32, caps=FITTED_CONSTANTS))
+UNITY_BETA = FITTED.beta(1.0)
+OVERFLOWED = "111111111111110000000000"  # the known word that dc gave at ss_cold
+
+
+def test_limits_of_the_fitted_loop():
+    assert UNITY_BETA == pytest.approx(1.7463, abs=1e-4)
+    assert UNITY_MARGIN == 0.02
+    assert beta_limit(FITTED) == pytest.approx(UNITY_BETA + 0.02, abs=1e-12)
+    assert longest_run(KNOWN_INPUT, FITTED) == 4
+    assert longest_run(-KNOWN_INPUT, FITTED) == 4
+
+
+def test_refuses_the_overflowed_known_word():
+    check_order(OVERFLOWED, KNOWN_INPUT, FITTED)
+    assert single_root(lambda beta: decode(OVERFLOWED, beta, FITTED) - KNOWN_INPUT) == pytest.approx(1.9245, abs=1e-3)
+    for estimate in (lambda: estimate_beta(OVERFLOWED, model=FITTED), lambda: solve_beta(OVERFLOWED, model=FITTED)):
+        with pytest.raises(ValueError, match="unsettled or faulty") as error:
+            estimate()
+        assert "14 equal decisions" in str(error.value) and "converts again" in str(error.value)
+        assert "bit order" not in str(error.value)
+
+
+def test_post_refuses_the_overflowed_known_word():
+    words = Words(words=[Word("known", KNOWN_INPUT, OVERFLOWED), Word("dc1", 0.1, convert(0.1, beta=1.70, model=FITTED))],
+                  vr=0.32, caps=FITTED_CONSTANTS)
+    with pytest.raises(ValueError, match="unsettled"):
+        evaluate(words)
+
+
+def test_accepts_the_unity_gain_word_with_low_threshold():
+    plus = convert(KNOWN_INPUT, beta=UNITY_BETA, threshold=-0.025, model=FITTED)
+    minus = convert(-KNOWN_INPUT, beta=UNITY_BETA, threshold=0.025, model=FITTED)
+    assert leading_run(plus) == leading_run(minus) == 4
+    assert abs(solve_beta(plus, model=FITTED) - UNITY_BETA) < 1e-3
+    estimate = estimate_with_offset(plus, minus, model=FITTED)
+    assert abs(estimate.beta - UNITY_BETA) < 1e-3
+
+
+# 0.015 above unity gain, three quarters of the margin: refused if the margin were halved or of the other sign.
+def test_accepts_a_word_near_the_beta_limit():
+    beta = UNITY_BETA + 0.015
+    plus = convert(KNOWN_INPUT, beta=beta, threshold=-0.025, model=FITTED)
+    minus = convert(-KNOWN_INPUT, beta=beta, threshold=0.025, model=FITTED)
+    assert leading_run(plus) == 4
+    assert abs(estimate_beta(plus, model=FITTED).beta - beta) < 1e-3
+    assert abs(estimate_with_offset(plus, minus, model=FITTED).beta - beta) < 1e-3
+
+
+# 1.78 is 1.7 margins above unity gain, so a doubled margin would let it through.
+def test_refuses_a_beta_above_the_limit():
+    plus = convert(KNOWN_INPUT, beta=1.78, model=FITTED)
+    minus = convert(-KNOWN_INPUT, beta=1.78, model=FITTED)
+    assert leading_run(plus) == leading_run(minus) == 4
+    assert abs(single_root(lambda beta: decode(plus, beta, FITTED) - KNOWN_INPUT) - 1.78) < 1e-3
+    for estimate in (lambda: estimate_beta([convert(KNOWN_INPUT, beta=1.70, model=FITTED), plus], model=FITTED),
+                     lambda: estimate_with_offset(plus, minus, model=FITTED)):
+        with pytest.raises(ValueError, match="beta 1.780. is above 1.7663") as error:
+            estimate()
+        assert "unsettled or faulty" in str(error.value)
+
+
+def test_refuses_a_run_longer_than_the_map_allows():
+    # Five leading zeros on the swapped input; the pair still solves below the beta limit.
+    plus = convert(KNOWN_INPUT, beta=1.70, model=FITTED)
+    minus = "00000" + "1" * 19
+    beta = single_root(lambda b: decode(plus, b, FITTED) - decode(minus, b, FITTED) - 2 * KNOWN_INPUT)
+    assert beta < beta_limit(FITTED) - 0.01
+    with pytest.raises(ValueError, match="5 equal decisions, more than the 4") as error:
+        estimate_with_offset(plus, minus, model=FITTED)
+    assert "unsettled or faulty" in str(error.value)
+
+    with pytest.raises(ValueError, match="5 equal decisions"):
+        check_settled("11111" + "0" * 19, 1.70, KNOWN_INPUT, FITTED)
+    check_settled(plus, 1.70, KNOWN_INPUT, FITTED)
 
 
 # STREAM LENGTH AND CONTENT
