@@ -125,7 +125,7 @@ is not complete, the row says so and the item stands in ``signoff/pending``.
        the loop already runs; ``startup`` releases a one-cycle reset after a 10 us ramp and times
        Vb1, node i's common mode and the output common mode against the last conversion. The fifth
        attempt (R22, R23) converts the known input settled at every corner with one hidden
-       conversion, but the row is not met (12.85, 18.39 and 18.34 us) and stays pending after five
+       conversion, but the row is not met (12.99, 19.46 and 18.31 us) and stays pending after five
        recorded attempts (``doc/failures.md``).
      - ``startup``; ``dc`` and ``conv`` at ss_cold; ``tests/rtl`` (preset count, hidden conversion).
    * - R15
@@ -134,7 +134,7 @@ is not complete, the row says so and the item stands in ``signoff/pending``.
      - Node i now sits near 0.23 V at every corner; the leakage into it at ff_hot is listed device
        by device in ``doc/design.md`` (the dummies' gate current dominates). Not fixed: with the
        servo settled, the on switches' gate current still moves node i by 3.1 mV/us through the
-       bench's long phi2, and the row reads 2.33 mV at ff_hot (``doc/failures.md``).
+       bench's long phi2, and the row reads 2.31 mV at ff_hot (``doc/failures.md``).
      - ``bufsettle`` at ff_hot; ``leakage`` bench (design, no row).
    * - R16
      - ``bufsettle`` ran on the preset level and ``switches`` swept the plan's ranges, not the
@@ -148,7 +148,7 @@ is not complete, the row says so and the item stands in ``signoff/pending``.
      - Half of the analog power was overhead (20.8 uW).
      - breaks power
      - Standing Vb1 load removed, one replica for both Vt outputs, units nearer their nominal
-       current, and the clock generator's unused phi2 lines removed: 14.97 uW at tt. Not fixed:
+       current, and the clock generator's unused phi2 lines removed: 14.85 uW at tt. Not fixed:
        still above the 10 uW aimed at after three recorded attempts, and the lean clock generator
        that was to save about 1 uA was withdrawn (``doc/failures.md``).
      - ``power`` (``analog_uw``).
@@ -164,8 +164,9 @@ is not complete, the row says so and the item stands in ``signoff/pending``.
        ``switches`` bench (a floating top plate had stalled its operating point; now 920 instead of 860,000
        iterations), ``cmp`` (a binary search, a fifth) and ``bufsettle`` (one transient, a half)
        are cheaper. The clock generator lost its unused phi2 lines (246 instead of 296 MOS
-       devices). A whole ``.ci/run`` on 8 cores now takes 17 minutes and 96.6 core-minutes, and
-       ``dc`` and ``conv`` 10.6 and 12.8 minutes of one core at their slowest corner.
+       devices). A whole ``.ci/run`` on 8 cores now takes 17 to 20 minutes and 97 to 110
+       core-minutes, and ``dc`` and ``conv`` 10.6 to 13.2 and 12.8 to 14.7 minutes of one core at
+       their slowest corner.
      - ``.ci/run`` output; iteration counts in ``doc/design.md``.
    * - R19
      - The decoder's moving parasitics were 2.6 times the plan's budget.
@@ -175,8 +176,8 @@ is not complete, the row says so and the item stands in ``signoff/pending``.
        times the planned 20 fF, and its Cf plates couple 7 fF a side to node i, which carries up to
        3 mV of the previous conversion onto the held input. Cf's phi2 switches are now on the s2
        lines, so Cf never floats, and the constants are fitted at the end of phi2 (``doc/failures.md``).
-       With the preset of R22 and R23, dc_error is met at every corner (0.24, 0.85 and 1.81 LSB)
-       and function too (0.57, 0.77 and 1.18 LSB). The parasitics are not reduced.
+       With the preset of R22 and R23, dc_error is met at every corner (0.27, 0.80 and 1.83 LSB)
+       and function too (0.56, 0.75 and 1.20 LSB). The parasitics are not reduced.
      - ``dc`` and ``conv`` at the three corners.
    * - R20
      - The bit-order check refused good dies at low beta with a threshold offset.
@@ -198,7 +199,7 @@ is not complete, the row says so and the item stands in ``signoff/pending``.
      - While reset parks the loop, the servo capacitor is held at the unit diode's gate; during
        preset the preset loop (R23) drives it through 0.3 MOhm with the rest of the zero resistor
        shorted, so it ends at the gate voltage that the servo needs.
-     - ``dc`` and ``conv`` at ss_cold (beta 1.693, 0.85 and 0.77 LSB), ``startup``.
+     - ``dc`` and ``conv`` at ss_cold (beta 1.692, 0.80 and 0.75 LSB), ``startup``.
    * - R23
      - One fixed preset current into the pass device cannot serve a need that spans three to one
        over the corners.
@@ -212,7 +213,7 @@ is not complete, the row says so and the item stands in ``signoff/pending``.
        an averaged point that the converter never holds.
      - hides a headroom failure at ss_cold
      - Partly: the pass device is 4/2 um and stops, with the sink, in the sample cycle, so Vb1 no
-       longer rises there. Not fixed: Vb1 still swings from 0.834 to 1.057 V at ss_cold, and no
+       longer rises there. Not fixed: Vb1 still swings from 0.832 to 1.055 V at ss_cold, and no
        bench prints the margin over the running waveform. A 6 pF reservoir cost the servo its phase
        margin and was withdrawn (``doc/failures.md``).
      - ``bufgain`` (averaged point); the level table in ``doc/design.md``.
@@ -220,11 +221,17 @@ is not complete, the row says so and the item stands in ``signoff/pending``.
      - The estimator accepts known-input words that no working loop gives, such as fourteen leading
        ones, and a tester would store the wrong beta.
      - wrong calibration stored in production
-     - Open: the refusal is not built yet.
-     - none yet.
+     - The estimator refuses a stream whose leading run of equal decisions is longer than the map
+       gives over beta 1.40 up to the model's beta at unity gain with thresholds within +-25 mV
+       (four for +0.27 V), or that solves to more than that beta plus 0.02 (1.766 with the fitted
+       constants), and says that the conversion is unsettled or faulty.
+     - ``tests/test_estimate.py`` (the fourteen-ones word refused, a unity-gain map word with a
+       -25 mV threshold accepted, each refusal alone, the R20 grid).
    * - R26
      - A clock stopped during the sample winds up the servo, and the words after it are flagged
        valid.
      - wrong codes after a clock pause
-     - Open: the servo's tail still runs while ph_s is high.
-     - none yet.
+     - The servo's tail is off in every sample cycle, as are the Vb1 pass device and sink; ``stab``
+       is unchanged (63.8, 74.2 and 61.9 degrees). The clock is to run continuously, or rst_n is
+       pulsed after a stop.
+     - ``make clockstop`` (tt, outside CI; ``doc/design.md``, "Clock stop").

@@ -49,23 +49,23 @@ be accurate.
 ## Results
 
 Every figure below comes from the testbench named in its row, in one run of `.ci/run` on a clean
-clone of commit c7c4da2 (`signoff run`, schematic blocks with the drawn core kb_sc and kb_buf
+clone of commit a03b008 (`signoff run`, schematic blocks with the drawn core kb_sc and kb_buf
 extracted, capacitance only). `signoff/pending` lists every row that is not met or not built.
 
 | row | limit | tt | ss_cold | ff_hot | testbench | status |
 |---|---|---|---|---|---|---|
-| function_tt | at most 2 LSB | 0.57 | | | conv | met |
-| function | at most 2 LSB | 0.57 | 0.77 | 1.18 | conv | met |
-| dc_error | at most 2 LSB | 0.24 | 0.85 | 1.81 | dc | met |
-| beta | 1.40 to 1.80 | 1.694 | 1.693 | 1.662 | dc | met |
+| function_tt | at most 2 LSB | 0.56 | | | conv | met |
+| function | at most 2 LSB | 0.56 | 0.75 | 1.20 | conv | met |
+| dc_error | at most 2 LSB | 0.27 | 0.80 | 1.83 | dc | met |
+| beta | 1.40 to 1.80 | 1.693 | 1.692 | 1.662 | dc | met |
 | buffer_gain | at least 0.85 V/V | 0.980 | 0.983 | 0.972 | bufgain | met |
-| buffer_settling | at most 0.3 mV | 0.72 | 0.46 | 2.33 | bufsettle | open |
+| buffer_settling | at most 0.3 mV | 0.77 | 0.59 | 2.31 | bufsettle | open after three attempts |
 | headroom_buffer | at least 50 mV | 94.1 | 81.4 | 68.5 | bufgain | met |
 | headroom_switch | at most 10 kOhm | 3.66 | 9.34 | 3.16 | switches | met |
 | comparator_offset | 3 sigma at most 25 mV | 13.64 (30 samples) | | | cmp | met |
-| stability | at least 60 deg | 63.8 | 74.1 | 61.9 | stab | met |
-| startup | at most 10 us | 12.85 | 18.39 | 18.34 | startup | open after five attempts |
-| power | at most 20 uW | analog alone 14.97 | | | power | open: no total_uw yet |
+| stability | at least 60 deg | 63.8 | 74.2 | 61.9 | stab | met |
+| startup | at most 10 us | 12.99 | 19.46 | 18.31 | startup | open after five attempts |
+| power | at most 20 uW | analog alone 14.85 | | | power | open: no total_uw yet |
 | sndr, model_beta | | | | | model | not built |
 | logic and flow rows | | | | | ctrl, flow | not built |
 
@@ -78,8 +78,9 @@ loop constants, fitted at tt (`make loopfit`, see `doc/design.md`).
 
 After reset a preset loop holds Vb1 at the corner's own charge-balance level for eight cycles,
 and the first conversion is hidden, so the known input is converted with the level servo settled
-at every corner. The start-up row still misses, because the step at the release of reset
-overshoots before the slow servo takes over. buffer_settling misses at ff_hot through the gate
+at every corner. The estimator refuses a known-input word that no working loop gives, so a
+tester converts again instead of storing a wrong beta. The start-up row still misses, because the
+step at the release of reset overshoots before the slow servo takes over. buffer_settling misses at ff_hot through the gate
 current of the switches on node i, and at tt and ss_cold because the common mode is still settling
 400 ns after the first phi2. With ten fixed mismatch seeds at tt (`make mismatch`,
 `doc/mismatch.md`, run on an earlier design) the tester's two-point procedure decodes the three DC
@@ -96,7 +97,7 @@ tools and the kit are those of the machine image):
     make demo    # draws the core, converts three DC inputs at tt on transistors, prints the bits, beta and decoded values
     make test    # unit tests of the estimator, decoder and measurements, and the controller's tests
 
-`make demo` runs the `dc` testbench on the extracted core, about 11 minutes on one core.
+`make demo` runs the `dc` testbench on the extracted core, 10 to 13 minutes on one core.
 
 The project needs `signoff`, the sign-off tool installed on the machine: `signoff run
 signoff/kirbeta.toml` runs every testbench at typical, slow and fast corners and holds each figure
@@ -104,14 +105,15 @@ to the specification, and `signoff run signoff/core.toml` checks the drawn core 
 extraction and its own row). Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that every failure is on the pending list. `.ci/run` builds everything, runs the tests, runs
 `signoff run` on each configuration, prints `signoff/pending` and the run's wall and CPU time. On 8
-cores the whole run took 17 minutes of wall time and 96.6 core-minutes of CPU (commit c7c4da2), so
+cores the whole run took 20 minutes of wall time and 110 core-minutes of CPU (commit a03b008), so
 a 2-core machine needs about an hour.
 
 Other targets: `make layout` draws the core into `build/layout/`, `make gmid` writes gm/ID tables
 to `build/gmid/`, `make loopfit` fits the decoder's loop constants from a run of the whole converter
 at tt, `make mismatch` converts with ten fixed mismatch seeds and writes `doc/mismatch.md`
 (`python3 tools/mismatch.py --decode` decodes the last run's words again after a refit), and
-`make crossings` runs each block's bench at the corner crossings and writes `doc/crossings.md`.
+`make crossings` runs each block's bench at the corner crossings and writes `doc/crossings.md`. `make clockstop` holds the clock low for 20 us in a sample cycle at tt and decodes the next two
+words (`doc/design.md`, "Clock stop").
 
 ## Layout of the repository
 

@@ -73,15 +73,31 @@ loop in sample, the servo capacitor is held at the unit diode's gate, so the tri
 starts from the same point whatever the supply ramp and the reset's length. The first conversion
 after reset is hidden.
 
+The servo's tail is also off in every sample cycle. Node i follows the input there, and nothing
+would correct what the servo integrated. The clock is expected to run continuously; `make
+clockstop` holds it low for 20 us in a sample cycle at tt and decodes the next two words (see
+"Clock stop" below).
+
 The `stab` bench shows three loops at every corner: the common-mode feedback, the servo through an
 averaged model of the capacitor network, and the preset loop. The preset loop closes inside
 kb_bias, so the bench drives it at vrefn and derives the loop gain from the closed-loop response
 (the formula is in the deck).
 
+## Estimation
+
+The tester solves the decode equation for beta from one streamed conversion of +0.27 V. The
+estimator requires exactly 24 bits and a single root between 1.25 and 1.95, and checks the first
+four decisions against the patterns that the map equation gives over beta 1.40 to 1.80 and
+thresholds within +-25 mV, which catches a reversed stream. It also refuses a stream that no
+working loop gives: one whose leading run of equal decisions is longer than the map allows (four
+for the known input, computed over beta 1.40 up to the model's beta at unity follower gain), or one
+that solves to more than that beta plus 0.02 (1.766 with the fitted constants). An unsettled or
+overflowed conversion fails both, and the tester then converts again.
+
 ## Levels
 
 From the `bufgain` bench, whose second copy closes the servo through the averaged capacitor
-network, and its residue sweep (schematic with the extracted buffer, CI run on commit c7c4da2). The
+network, and its residue sweep (schematic with the extracted buffer, CI run on commit a03b008). The
 follower current comes from the same bench before the Vb1 driver changed; the followers and their
 current sources were not changed since.
 
@@ -92,8 +108,8 @@ current sources were not changed since.
 | node o, range | 0.427 to 0.780 V | 0.486 to 0.840 V | 0.345 to 0.695 V |
 | Vt | 0.612 V | 0.668 V | 0.531 V |
 | Vb1, settled (averaged model) | 0.639 V | 0.872 V | 0.328 V |
-| Vb1 in the running converter, mean | 0.701 V | 0.957 V | 0.383 V |
-| Vb1 in the running converter, range | 0.620 to 0.796 V | 0.834 to 1.057 V | 0.347 to 0.427 V |
+| Vb1 in the running converter, mean | 0.699 V | 0.956 V | 0.382 V |
+| Vb1 in the running converter, range | 0.620 to 0.788 V | 0.832 to 1.055 V | 0.346 to 0.422 V |
 | follower current | 3.18 uA | 2.77 uA | 3.70 uA |
 | least gain | 0.980 | 0.983 | 0.972 |
 | least saturation margin | 94 mV | 81 mV | 69 mV |
@@ -101,7 +117,7 @@ current sources were not changed since.
 VM is 0.68 or 1.00 V. The running converter's Vb1 comes from the `startup` bench's last conversion
 in the same CI run. Its mean sits above the averaged model's, because each phi1 draws about 0.4 pC
 from the 2 pF reservoir and the plates take Vb1 at the end of that droop. At ss_cold the top of the
-waveform, 1.057 V, leaves the pass device in triode for part of every cycle. The `bufgain` margin is
+waveform, 1.055 V, leaves the pass device in triode for part of every cycle. The `bufgain` margin is
 read at the averaged point and does not show it.
 
 ## Clock generator timing
@@ -148,6 +164,22 @@ The dummies are on while their switch is off, and their gate current at 1.32 V d
 1.4 nA shifts the held value by 0.3 mV in 100 ns on 0.5 pF of Ch, but the two sides leak nearly the
 same, so most of it is common mode.
 
+## Clock stop
+
+`make clockstop` runs the `clockstop` bench at tt: the known input, then the clock held low for
+20 us inside the next sample cycle, then two DC inputs (0.01 and 0.2 V), decoded with the beta of
+the known input. We ran it on 2026-12-21 on the design in the tree (commit adb8635) and, for
+comparison, on the design before the servo's tail stopped in the sample cycle (commit eee355c),
+both schematic with the extracted core.
+
+| design | beta | word after the stop | next word |
+|---|---|---|---|
+| servo off in the sample cycle | 1.6932 | 0.38 LSB | 0.27 LSB |
+| servo running in the sample cycle | 1.6936 | 1.06 LSB | 0.24 LSB |
+
+Both words after the stop are flagged valid and decode within the 2 LSB of the DC rows. The
+datasheet will still ask for a continuous clock, or a pulse on rst_n after a stop.
+
 ## Simulation cost
 
 The whole converter spends nearly all of its time evaluating PSP devices. A 4 us slice of the `dc`
@@ -182,6 +214,9 @@ The whole `.ci/run` on a clean clone of commit c7c4da2 (8 cores, nothing else ru
 times, each run on one core: `dc` 610 to 637 s a corner, `conv` 734 to 769 s, `startup` 241 to
 262 s, `bufsettle` 118 to 138 s, `power` 251 s at tt, the 30 `cmp` samples 87 s in all, and
 `bufgain`, `stab` and `switches` under 6 s each. The converter's benches are about 90% of it.
+The run on commit a03b008 took 1206 s of wall time and 6617 s of CPU, 110 core-minutes, with
+`dc` at 775 to 790 s a corner and `conv` at 840 to 883 s, on the same netlist but for one switch in
+the servo's tail and on a machine that was busier for part of the run, so we size each bench's time-out from this slower run.
 
 ## Layout of the core
 

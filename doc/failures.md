@@ -442,7 +442,8 @@ waits for the controller in transistors.
 ## Buffer settling (three attempts, row not met)
 
 The row asks for 0.3 mV at every corner and reads 0.72, 0.46 and 2.33 mV at tt, ss_cold and ff_hot
-in the CI run on commit c7c4da2. The attempts, each with `bufsettle` at the corners:
+in the CI run on commit c7c4da2, and 0.77, 0.59 and 2.31 mV on commit a03b008, where the servo's
+tail also stops in the sample cycle. The attempts, each with `bufsettle` at the corners:
 1. The level plan of the second release put node i near 0.23 V at ff_hot, where leakage had pulled
    it to ground: 12.96 mV ("Corner findings not yet mended") fell to 2.5 mV (R15 in
    `doc/design_review.rst`, and the level table in `doc/design.md`).
