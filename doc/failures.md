@@ -184,9 +184,10 @@ checking again at every corner.
      divider, with a 0.2 uA tail and 1 MOhm of degeneration, had no headroom at ss_cold (the tail
      node sat at 0.27 V and the pair passed about 20 nA). Without degeneration and with a 40 nA tail
      the preset landed at tt (7.0 us) but not at ss_cold, where the pass device was in triode at
-     Vb1 = 0.95 V and the loop could not raise Vb1 within preset: `dc` at ss_cold still read fourteen
+     Vb1 = 0.95 V and the loop could not raise Vb1 within preset: `dc` at ss_cold still read ten
      leading ones (beta 1.921).
-   - With the pass device widened to 4 um and switched off in the sample cycle (next entry), the
+   - With the pass device widened to 4 um and switched off in the sample cycle ("Vb1 driver in
+     triode at ss_cold"), the
      figures were 4.3, 19.8 and 15.7 us. The ratios were then refitted to the settled cycle average
      (4.28*Vt - 2.81*vrefn, within 10 mV at the three corners).
    - A `dc` run at ss_cold with its debug nodes saved showed that after the bench's 1 us reset the
@@ -200,8 +201,9 @@ checking again at every corner.
    release of reset still overshoots: at ff_hot Vb1 falls to 0.21 V against 0.37 V after preset,
    node i's common mode rises to 0.28 V, and the servo needs about 10 us to recover. The known
    input is converted settled at every corner with one hidden conversion, so beta, dc_error and
-   function are met at ss_cold (1.693, 0.85 LSB and 0.77 LSB). The row stays open after five
-   attempts.
+   function are met at ss_cold (1.693, 0.85 LSB and 0.77 LSB). On commit a03b008, where the servo
+   also stops in the sample cycle, the row reads 12.99, 19.46 and 18.31 us. The row stays open
+   after five attempts.
 
 ## A figure from an aborted transient
 
