@@ -188,8 +188,9 @@ is not complete, the row says so and the item stands in ``signoff/pending``.
    * - R21
      - The planted buffer fault was not a fault of the row it names.
      - test coverage
-     - Kept as the listed miss (one follower's wells on vdd, 0.897 at tt); a second fault taps both
-       followers' wells to vdd in the layout and drops the gain to 0.806 at tt.
+     - Kept as the listed miss (one follower's wells on vdd, 0.891 at tt); a second fault taps both
+       followers' wells to vdd in the layout and drops the gain to 0.789 at tt (fault runs of the
+       CI run on d1f3bcc).
      - ``follower_bulk_vdd`` (listed miss) and ``followers_bulk_vdd`` faults on ``buffer_gain``.
    * - R22
      - The preset never reached the level servo's capacitor: behind its 1.5 MOhm zero resistor it

@@ -28,7 +28,7 @@ XCt vt vss cap_cmim w=11.5u l=11.5u $ 200 fF: takes the comparator's kick on vto
 * Integrates vcs against the unit diode so that the common-mode loop settles at nominal current.
 XMs1 xsa vcsn xs vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ weak inversion
 XMs2 vsv vcs xs vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as XMs1
-XMs3 xsa xsa vdd vdd sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ mirror load; narrow and long for 0.2 V of Vsg at 9 nA, its margin at ff_hot
+XMs3 xsa xsa vdd vdd sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ mirror load; narrow and long, as 1/2 um kept only 50 mV over Vdsat at 9 nA at ff_hot
 XMs4 vsv xsa vdd vdd sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same as XMs3
 XCsv vsz vdd cap_cmim w=36.4u l=36.4u $ 2 pF
 XRz1 vsv vsm vss rhigh w=0.5u l=94u $ with XRz2 1.5 MOhm: the zero cancels the pole of Vb1 (2 pF against the 0.8 MOhm of the Cs plates)

@@ -456,3 +456,19 @@ tail also stops in the sample cycle. The attempts, each with `bufsettle` at the 
    sources' gates hold most of vcs's capacitance, and the row read 0.69, 0.46 and 2.39 mV.
 What is left is the gate current at ff_hot ("Buffer settling at ff_hot") and the common-mode
 settling of the first phi2 at tt and ss_cold ("Buffer settling at tt after the Vb1 driver change").
+
+## Planted buffer faults after the level changes
+
+In the fault runs of the CI run on commit d1f3bcc, one follower's wells on vdd read 0.891, 0.903
+and 0.864 at tt, ss_cold and ff_hot (the listed miss, 0.897 at tt before), and both followers'
+wells on vdd 0.789, 0.831 and 0.695 (caught). The buffer is unchanged; its operating point in
+`bufgain` moved with the servo and Vb1 driver.
+
+## Servo crossing read at 2.5 kHz
+
+One intermediate cut of the Vb1 driver (the driver gated by a NAND of ph_s and the inverted
+preset, with the servo's mirror still 1/2 um) gave `stab` at ss_cold a servo crossing at 2.5 kHz
+and a margin of zero, while the same cut with the driver gated by ph_s alone read 77 degrees. The
+design in the tree uses that NAND with a 0.5/4 um mirror and reads 74.1 to 74.2 degrees at
+ss_cold in every run since.
+The cause of the one reading was not traced.
