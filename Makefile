@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/kirbeta.toml
 STAMP := build/.setup
 
-.PHONY: all setup rtl layout gmid loopfit demo test signoff mismatch crossings clockstop clean
+.PHONY: all setup rtl layout gmid loopfit demo test signoff mismatch crossings clockstop startfast clean
 
 all: rtl
 
@@ -60,6 +60,11 @@ crossings: setup rtl layout
 clockstop: setup rtl layout
 	-signoff sim $(CONFIG) clockstop --corner tt --out build/clockstop
 	grep -E '^(word|beta|error_lsb)' build/clockstop/spec/clockstop/tt/post.log
+
+# A 0.5 us supply ramp and a one-cycle reset at the three corners: the start-up bench's figures
+startfast: setup rtl layout
+	-signoff sim $(CONFIG) startfast --corner tt,ss_cold,ff_hot -j 3 --out build/startfast
+	cat build/startfast/spec/startfast/*/post.log
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@ Rbias vdd ibias 10meg
 Vpreset preset 0 {vdd}
 
 * DUT
-Xbias vdd 0 ibias preset preset vrefn vcs vt vb1 kb_bias
+Xbias vdd 0 ibias preset preset preset vrefn vcs vt vb1 kb_bias
 Xbuf vdd 0 ip in op on vt vcs vcs ibias kb_buf
 
 * LOAD AS IN PHI1
@@ -34,7 +34,15 @@ Rn inx in 1k
 * testbench), so that its operating point gives the settled Vb1 and the margins of the servo and
 * the Vb1 driver. The Cs bottom plates draw 2*Cs*f*(Vb1 - o + i) from vb1.
 Vrun run 0 0
-Xbias2 vdd 0 ibias2 run run vrefn vcs2 vt2 vb12 kb_bias
+Vp1on p1on 0 {vdd}
+* The driver and the sink run in phi1 only, p1 is high for about 375 ns in 24 of the 25
+* cycles of a conversion, so the averaged model passes 0.45 of their current: Fduty takes 0.55
+* of what leaves the vb1 pin, and Cduty
+* puts back that share of the 2 pF reservoir's current, which the pin also carries.
+Xbias2 vdd 0 ibias2 run run p1on vrefn vcs2 vt2 vb12p kb_bias
+Vdrv vb12p vb12 0
+Fduty vb12 0 Vdrv 0.55
+Cduty vb12 0 1.1p
 Ibias2 vdd ibias2 1u
 Rbias2 vdd ibias2 10meg
 Xbuf2 vdd 0 ip2 in2 op2 on2 vt2 vcs2 vcs2 ibias2 kb_buf

@@ -63,7 +63,7 @@ Rinp inpsrc vinp 1k
 Rinn innsrc vinn 1k
 
 * DUT
-Xbias vdd 0 ibias preset ph_s vrefn vcs vtout vb1 kb_bias
+Xbias vdd 0 ibias preset ph_s p1_l vrefn vcs vtout vb1 kb_bias
 Xbuf vdd 0 ip in op on vtout vcs vcs ibias kb_buf
 Xsc vdd 0 vinp vinn ip in op on vb1 vmp vmn s_l s_lb s2_e s2_eb s2_l s2_lb
 + p1_e p1_eb p1_l p1_lb kb_sc

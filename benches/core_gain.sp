@@ -6,7 +6,7 @@ Ibias vdd ibias 1u
 Rbias vdd ibias 10meg
 Vpreset preset 0 {vdd}
 .include ip/kb_bias.sp
-Xbias vdd 0 ibias preset preset vrefn vcs vt vb1 kb_bias
+Xbias vdd 0 ibias preset preset preset vrefn vcs vt vb1 kb_bias
 
 * CORE
 Xbuf vdd 0 ip in op on vt vcs vcs ibias kb_buf

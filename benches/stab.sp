@@ -5,7 +5,7 @@ Vdd vdd 0 {vdd}
 Ibias vdd ibias 1u
 Rbias vdd ibias 10meg
 Vpreset preset 0 {vdd}
-Xbias vdd 0 ibias preset preset vrefn vcs vt vb1 kb_bias
+Xbias vdd 0 ibias preset preset preset vrefn vcs vt vb1 kb_bias
 
 * DUT
 * The loop opens between the amplifier output vcs and the current-source gates vcg. The
@@ -39,7 +39,15 @@ Rn cm in 1k
 * a = 0.29 per 800 ns cycle is a 0.65 us time constant, and the result reaches node i half a
 * cycle late. The Cs bottom plates draw 2*Cs*f*(Vb1 - o + i) from vb1, a load of 0.8 MOhm.
 Vrun run 0 0
-Xbias2 vdd 0 ibias2 run run vrefn vcs2 vt2 vb12 kb_bias
+Vp1on p1on 0 {vdd}
+* The driver and the sink run in phi1 only, p1 is high for about 375 ns in 24 of the 25
+* cycles of a conversion, so the averaged model passes 0.45 of their current: Fduty2 takes 0.55
+* of what leaves the vb1 pin, and Cduty2
+* puts back that share of the 2 pF reservoir's current, which the pin also carries.
+Xbias2 vdd 0 ibias2 run run p1on vrefn vcs2 vt2 vb12p kb_bias
+Vdrv2 vb12p vb12 0
+Fduty2 vb12 0 Vdrv2 0.55
+Cduty2 vb12 0 1.1p
 Ibias2 vdd ibias2 1u
 Rbias2 vdd ibias2 10meg
 Xbuf2 vdd 0 ip2 in2 op2 on2 vt2 vcs2 vcs2 ibias2 kb_buf
@@ -68,7 +76,11 @@ XCfn2 on2 0 cap_cmim w=8.11u l=8.11u m=8
 * divider's weight of Vb1, the closed-loop response H = vb1/u gives the loop gain L = -k*H/(1 + k*H).
 Vpre3 pre3 0 {vdd}
 Vrun3 run3 0 0
-Xbias3 vdd 0 ibias3 pre3 run3 vrefn3 vcs3 vt3 vb13 kb_bias
+* Its driver runs in phi1 as after reset, averaged as in the second copy.
+Xbias3 vdd 0 ibias3 pre3 run3 pre3 vrefn3 vcs3 vt3 vb13p kb_bias
+Vdrv3 vb13p vb13 0
+Fduty3 vb13 0 Vdrv3 0.55
+Cduty3 vb13 0 1.1p
 Ibias3 vdd ibias3 1u
 Rbias3 vdd ibias3 10meg
 Vrefn3 vrefn3 0 dc 0.68 ac 1

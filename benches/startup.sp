@@ -42,11 +42,27 @@ Xdut vdd 0 vinp vinn vrefp vrefn vth vth ibias vtout clk rst_n test_mode
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xdut.op xdut.on xdut.vb1 xdut.ip xdut.in
+* Node voltages for the settling and the preset hand-over; the margins of the Vb1 driver and of
+* the servo's two output devices (positive Vds over Vdsat, as PSP gives them) for the last
+* conversion, read where each device conducts.
+save vdd xdut.op xdut.on xdut.vb1 xdut.ip xdut.in xdut.xbias.vsv xdut.xbias.vsz xdut.preset
++ xdut.xbias.drv xdut.xbias.idleb
++ @n.xdut.xbias.xmpa.nsg13_lv_pmos[vds] @n.xdut.xbias.xmpa.nsg13_lv_pmos[vdss]
++ @n.xdut.xbias.xms2.nsg13_lv_nmos[vds] @n.xdut.xbias.xms2.nsg13_lv_nmos[vdss]
++ @n.xdut.xbias.xms4.nsg13_lv_pmos[vds] @n.xdut.xbias.xms4.nsg13_lv_pmos[vdss]
 tran 20n 50.1u 0 20n uic
 let ocm = (v(xdut.op) + v(xdut.on)) / 2
 let icm = (v(xdut.ip) + v(xdut.in)) / 2
 let vb1 = v(xdut.vb1)
-wrdata startup.dat ocm icm vb1
+let vsv = v(xdut.xbias.vsv)
+let vsz = v(xdut.xbias.vsz)
+let preset = v(xdut.preset)
+let drv = v(xdut.xbias.drv)
+let servo = v(xdut.xbias.idleb) * (v(vdd) - v(xdut.preset))
+let mpa = @n.xdut.xbias.xmpa.nsg13_lv_pmos[vds] - @n.xdut.xbias.xmpa.nsg13_lv_pmos[vdss]
+let ms2 = @n.xdut.xbias.xms2.nsg13_lv_nmos[vds] - @n.xdut.xbias.xms2.nsg13_lv_nmos[vdss]
+let ms4 = @n.xdut.xbias.xms4.nsg13_lv_pmos[vds] - @n.xdut.xbias.xms4.nsg13_lv_pmos[vdss]
+let supply = v(vdd)
+wrdata startup.dat ocm icm vb1 vsv vsz preset drv servo mpa ms2 ms4 supply
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt kb_bias vdd vss ibias preset ph_s vrefn vcs vt vb1
+.subckt kb_bias vdd vss ibias preset ph_s p1 vrefn vcs vt vb1
 
 * NMOS MIRROR
 XMn0 ibias ibias vss vss sg13_lv_nmos w=8u l=4u m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ takes ibias (1 uA); weak inversion keeps every copy's Vdsat near 0.1 V
@@ -8,7 +8,8 @@ XMst xs presetb xsu vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2
 * The servo also stops in the sample cycle, where node i follows the input and nothing corrects
 * what it would integrate: a clock stopped in sample would otherwise wind it up.
 XMss xsu idleb xst vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ servo off in sample
-XMn3 vbs ibias vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.25 uA sink: Vb1 needs a pull-down where it sits below the follower's Vsg
+XGi idleb ph_s presetb vdd vss kb_bias_nand
+XMn3 vbs ibias vss vss sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 0.5 uA sink in p1 (0.22 uA mean): Vb1 needs a pull-down where it sits below the follower's Vsg
 XWn ibias vss cparasitic c=5f
 
 * PMOS UNIT
@@ -66,14 +67,16 @@ XGh holdb preset ph_s vdd vss kb_bias_nand
 XIh hold holdb vdd vss kb_bias_inv
 
 * VB1 DRIVER
-* No plate draws on Vb1 in the sample cycle, so the driver and the sink both stop there unless
-* preset is high. Otherwise Vb1 moves by up to 0.16 V in that cycle and XMpa runs out of headroom
-* at 1.08 V. In reset the driver stays on under the preset loop.
-XMpg pas idle vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ a few mV at 1 uA
-XMsg vb1 idleb vbs vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sink off in sample
-XGi idleb ph_s presetb vdd vss kb_bias_nand
-XIi idle idleb vdd vss kb_bias_inv
-XMpa vb1 vsv pas vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.3 to 0.9 uA over the corners; wider would raise the servo's crossover
+* The Cs bottom plates take Vb1 only while p1 (the late phi1 that connects them) is high, so the
+* driver runs then only. Vb1 holds its end-of-phi1 level through phi2 and the sample cycle, and
+* XMpa's least Vsd is set by the plates' own level instead of the top of a 0.2 V recharge ramp.
+* Through reset, which parks the plates, both run all the time under the preset loop.
+XMpa pd vsv vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ twice the 4/2 um of a driver that ran all cycle: the same mean gm at under half duty
+XMpgp vb1 drvb pd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ switch on XMpa's drain: a few mV at 3 uA near 0.9 V
+XMpgn vb1 drv pd vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ NMOS half: Vb1 spans 0.3 to 0.95 V over the corners
+XMsg vb1 drv vbs vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sink with the driver
+XGd drvb p1 hold vdd vss kb_bias_nor
+XId drv drvb vdd vss kb_bias_inv
 XCb1 vb1 vss cap_cmim w=36.4u l=36.4u $ 2 pF reservoir for the Cs bottom plates
 .ends kb_bias
 
@@ -88,3 +91,10 @@ XMpb y b vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $
 XMna y a mid vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ series pair at twice the width
 XMnb mid b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ same as XMna
 .ends kb_bias_nand
+
+.subckt kb_bias_nor y a b vdd vss
+XMpa m a vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ series pair at twice the width
+XMpb y b m vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ same as XMpa
+XMna y a vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ minimum logic
+XMnb y b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ minimum logic
+.ends kb_bias_nor

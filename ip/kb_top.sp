@@ -5,7 +5,7 @@
 + valid tdo tvalid
 
 * ANALOG
-Xbias vdd vss ibias preset ph_s vrefn vcs vtout vb1 kb_bias
+Xbias vdd vss ibias preset ph_s p1_l vrefn vcs vtout vb1 kb_bias
 Xbuf vdd vss ip in op on vtout vcs vcs ibias kb_buf
 Xsc vdd vss vinp vinn ip in op on vb1 vmp vmn s_l s_lb s2_e s2_eb s2_l s2_lb
 + p1_e p1_eb p1_l p1_lb kb_sc

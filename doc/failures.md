@@ -377,6 +377,39 @@ This is not enough. In the CI run on commit c7c4da2 the running converter's Vb1 
 to 1.057 V at ss_cold (`startup`, last conversion), so the pass device is still in triode for
 part of every cycle, and no bench prints the margin over that waveform yet.
 
+## Vb1 driver headroom in the running converter (R24)
+
+The `startup` bench now prints the least Vds - Vdsat of the Vb1 driver XMpa and of the servo's
+output devices XMs2 and XMs4 over its last conversion (`vb1_driver_margin_mv`, row
+vb1_driver_headroom, at least 50 mV), read at the end of each phase where the device conducts, with
+the least value anywhere from 20 ns after its turn-on printed beside it. The attempts of this
+release, each with `signoff sim signoff/kirbeta.toml startup --corner tt,ss_cold,ff_hot`
+(schematic with the extracted core):
+
+1. The pass device 4/2 um stopped, with the sink, in the sample cycle (above, "Vb1 driver in
+   triode at ss_cold"): Vb1 still swings 0.83 to 1.06 V at ss_cold, because the driver recharges
+   the reservoir through phi2 as well as phi1.
+2. Driver and sink in phi1 only (the controller's ph_1), XMpa 8/2 um switched at its source. Vb1
+   now holds through phi2 and the sample, but XMpa turned on some 30 ns before the plates' late
+   phase and lifted Vb1 by 48 mV first (1.064 V at ss_cold, XMpa -126 mV), and switching its source
+   kicked the servo's output vsv by 50 to 100 mV at every phase edge, so XMs2 left saturation
+   (-98 mV at ss_cold). Withdrawn.
+3. The same, enabled by the plates' own late phase p1_l, with the switch on XMpa's drain and XMpa
+   32/1 um in weak inversion (Vdsat about 0.10 V at ss_cold against 0.13 V). The weak-inversion gm
+   raised the servo's crossover (`stab` 55.7 degrees at ss_cold), which took a 5.5 nA servo tail
+   and a 0.09 uA preset tail to mend; but in reset XMpa then carried 25 times the unit current at
+   the held gate, Vb1 sat at the supply at ff_hot, and the start-up at ff_hot did not settle within
+   the bench's record. At ss_cold XMpa read -28 mV. Withdrawn; the 8/2 um device, 9 nA servo and
+   0.12 uA preset tail are back.
+4. The same with XMpa 8/2 um and the sink also on through reset, so that Vb1 starts the preset low:
+   the preset then overshot (Vb1 0.70 V at ff_hot against 0.38 V) and ff_hot again had no settled
+   state in the record; XMpa read -6 mV at ss_cold at the phase ends, 71 mV at tt. Withdrawn.
+
+At ss_cold the plates settle Vb1 at 0.93 to 0.96 V at the end of phi1, above the averaged
+network's 0.87 V, so at 1.08 V XMpa has about 0.13 V of Vsd against a Vdsat of at least 0.095 V
+even in deep weak inversion (a PSP sweep of sg13_lv_pmos at ss, 0 C, 1.5 to 3 uA, W/L from 4 to
+64): 50 mV above Vdsat is out of reach for any PMOS driver from vdd at this level plan.
+
 ## Larger Vb1 reservoir withdrawn
 
 A 6 pF reservoir would cut the ripple of each phi1 from about 0.2 V to 0.07 V. With the zero
