@@ -15,7 +15,7 @@ Cth vth 0 100f
 * CLOCK AND CONTROL
 * Reset covers the ramp and is released within the next clock cycle, at 1.1 us. The first
 * conversion decides from 1.2 us, with preset held for its first eight cycles, and the second
-* starts at 20.4 us.
+* and third start at 20.4 and 40.4 us; the third is the settled reference.
 Vclock clocksrc 0 pulse(0 {vdd} 0.4u 1n 1n 399n 800n)
 Rclock clocksrc clk 100
 Vreset resetsrc 0 pwl(0 0 1.1u 0 1.101u {vdd})
@@ -50,7 +50,7 @@ save vdd xdut.op xdut.on xdut.vb1 xdut.ip xdut.in xdut.xbias.vsv xdut.xbias.vsz 
 + @n.xdut.xbias.xmpa.nsg13_lv_pmos[vds] @n.xdut.xbias.xmpa.nsg13_lv_pmos[vdss]
 + @n.xdut.xbias.xms2.nsg13_lv_nmos[vds] @n.xdut.xbias.xms2.nsg13_lv_nmos[vdss]
 + @n.xdut.xbias.xms4.nsg13_lv_pmos[vds] @n.xdut.xbias.xms4.nsg13_lv_pmos[vdss]
-tran 20n 40.5u 0 20n uic
+tran 20n 60.5u 0 20n uic
 let ocm = (v(xdut.op) + v(xdut.on)) / 2
 let icm = (v(xdut.ip) + v(xdut.in)) / 2
 let vb1 = v(xdut.vb1)

@@ -207,17 +207,27 @@ is not complete, the row says so and the item stands in ``signoff/pending``.
      - breaks startup at ff_hot and tt
      - A second pair on the servo's mirror holds Vb1 at 4.28*Vt - 2.81*vrefn during preset, fitted
        to the settled converter's cycle average at the three corners; the servo's tail is off
-       meanwhile. The step at the release of reset still overshoots, so ``startup`` misses.
-     - ``stab`` (the preset loop's margin, 63.8 to 74.5 degrees), ``startup``.
+       meanwhile. The preset still lands 30 to 80 mV off the running mean and the step at the
+       release of preset overshoots, so ``startup`` misses (14.37, 19.51 and 16.91 us, six recorded
+       attempts). The bench prints the hand-over (vsz - vsv, the step on vsv, Vb1 and node i's
+       common mode when preset falls), and ``startfast`` repeats it after a 0.5 us ramp and a
+       one-cycle reset (``make startfast``, outside CI).
+     - ``stab`` (the preset loop's margin, 60.6 to 75.2 degrees), ``startup``, ``startfast``.
    * - R24
      - Vb1's ripple puts the pass device in triode at 1.08 V, and ``bufgain`` reads the headroom at
        an averaged point that the converter never holds.
      - hides a headroom failure at ss_cold
-     - Partly: the pass device is 4/2 um and stops, with the sink, in the sample cycle, so Vb1 no
-       longer rises there. Not fixed: Vb1 still swings from 0.832 to 1.055 V at ss_cold, and no
-       bench prints the margin over the running waveform. A 6 pF reservoir cost the servo its phase
-       margin and was withdrawn (``doc/failures.md``).
-     - ``bufgain`` (averaged point); the level table in ``doc/design.md``.
+     - The pass device (8/2 um, switched on its drain) and a 0.5 uA sink run only while the plates'
+       late phi1 is high, and through reset, so Vb1 holds at the plates' own level through phi2 and
+       the sample: the running Vb1 at ss_cold spans 0.768 to 0.967 V instead of 0.832 to 1.055 V.
+       The ``startup`` bench prints the least margin of the pass device and the servo's output
+       devices over its last conversion (row vb1_driver_headroom, at least 50 mV). Not fixed: at
+       ss_cold the plates settle Vb1 at 0.93 to 0.96 V, which leaves the pass device about 0.13 V of
+       Vsd at 1.08 V against a Vdsat of at least 0.095 V, so the row reads -11.6 mV there (12.2 mV at
+       ff_hot, XMs2); open after five recorded attempts (``doc/failures.md``). A 6 pF reservoir cost
+       the servo its phase margin and was withdrawn.
+     - ``startup`` (``vb1_driver_margin_mv``), ``bufgain`` and ``stab`` (the driver averaged at
+       0.45 duty); the level table in ``doc/design.md``.
    * - R25
      - The estimator accepts known-input words that no working loop gives, such as fourteen leading
        ones, and a tester would store the wrong beta.
@@ -232,7 +242,8 @@ is not complete, the row says so and the item stands in ``signoff/pending``.
      - A clock stopped during the sample winds up the servo, and the words after it are flagged
        valid.
      - wrong codes after a clock pause
-     - The servo's tail is off in every sample cycle, as are the Vb1 pass device and sink; ``stab``
-       is unchanged (63.8, 74.2 and 61.9 degrees). The clock is to run continuously, or rst_n is
+     - The servo's tail is off in every sample cycle, and the Vb1 pass device and sink run in phi1
+       only; ``stab`` read 63.8, 74.2 and 61.9 degrees after this change and 60.6, 73.2 and 61.5
+       with the driver of R24. The clock is to run continuously, or rst_n is
        pulsed after a stop.
      - ``make clockstop`` (tt, outside CI; ``doc/design.md``, "Clock stop").

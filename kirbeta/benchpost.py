@@ -25,11 +25,17 @@ TURN_ON = 20e-9       # s, a driver's margin is read from this long after its en
 class Timing:
     ramp_end: float    # s, end of the supply ramp
     loop_start: float  # s, first decision cycle after reset
+    shown: int = 1     # conversions after the first (hidden) one; the last is the reference
+
+    @property
+    def last_start(self):
+        """Start of the last conversion's sample cycle: the first has no sample after reset."""
+        return self.loop_start + (CYCLES - 1) * PERIOD + (self.shown - 1) * CYCLES * PERIOD
 
 
 TIMINGS = {
     "startup": Timing(ramp_end=10e-6, loop_start=10.8e-6),  # 10 us ramp, reset released at 10.6 us
-    "startfast": Timing(ramp_end=0.5e-6, loop_start=1.2e-6),  # 0.5 us ramp, one-cycle reset
+    "startfast": Timing(ramp_end=0.5e-6, loop_start=1.2e-6, shown=2),  # 0.5 us ramp, one-cycle reset
 }
 
 
@@ -129,9 +135,9 @@ def startup(folder, bench="startup"):
         raise ValueError(f"startup.dat holds {data.names}, expected {COLUMNS}")
     time = data.scale
     columns = dict(zip(data.names, data.vectors))
-    last_start = timing.loop_start + (CYCLES - 1) * PERIOD
+    last_start = timing.last_start
     if time[-1] < last_start + CYCLES * PERIOD:
-        raise ValueError(f"startup.dat ends at {time[-1]:.3g} s, before the second conversion has run")
+        raise ValueError(f"startup.dat ends at {time[-1]:.3g} s, before the last conversion has run")
     reads, cycle = cycle_reads(timing.ramp_end - PERIOD, last_start + CYCLES * PERIOD, timing.loop_start)
     last = reads > last_start
     if sorted(cycle[last]) != list(range(1, CYCLES)):
@@ -144,7 +150,7 @@ def startup(folder, bench="startup"):
         deviation = np.abs(samples - np.array([steady[k] for k in cycle]))
         if deviation[~last][-1] > BANDS[name]:
             raise ValueError(f"{name} is {deviation[~last][-1] * 1e3:.1f} mV from the last conversion at the end of "
-                             f"the first, outside its {BANDS[name] * 1e3:g} mV band: no settled state in the record")
+                             f"the one before, outside its {BANDS[name] * 1e3:g} mV band: no settled state in the record")
         settle[name] = settle_time(reads, deviation, timing.ramp_end, BANDS[name])
         print(f"{name}: {samples[last].min():.4f} to {samples[last].max():.4f} V in the last conversion, "
               f"inside {BANDS[name] * 1e3:g} mV of it from {settle[name] * 1e6:.3g} us after the ramp")

@@ -235,7 +235,7 @@ def test_node_i_outside_residue_range_in_preset_is_shown(tmp_path, capsys):
 
 def test_fast_ramp_timing(tmp_path, capsys):
     # the same record shifted to the fast bench's times settles by the same figure
-    time = np.linspace(0, 40.5e-6, 21601)
+    time = np.linspace(0, 60.5e-6, 32401)
     vectors = {name: exponential(time, name, 1e-6 if name == "ocm" else 0.1e-6, start=0.5e-6) for name in FINAL}
     shift = 9.6e-6
     extra = extras(time + shift)

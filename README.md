@@ -112,8 +112,10 @@ Other targets: `make layout` draws the core into `build/layout/`, `make gmid` wr
 to `build/gmid/`, `make loopfit` fits the decoder's loop constants from a run of the whole converter
 at tt, `make mismatch` converts with ten fixed mismatch seeds and writes `doc/mismatch.md`
 (`python3 tools/mismatch.py --decode` decodes the last run's words again after a refit), and
-`make crossings` runs each block's bench at the corner crossings and writes `doc/crossings.md`. `make clockstop` holds the clock low for 20 us in a sample cycle at tt and decodes the next two
-words (`doc/design.md`, "Clock stop").
+`make crossings` runs each block's bench at the corner crossings and writes `doc/crossings.md`.
+`make clockstop` holds the clock low for 20 us in a sample cycle at tt and decodes the next two
+words (`doc/design.md`, "Clock stop"), and `make startfast` runs the start-up bench after a 0.5 us
+supply ramp and a one-cycle reset at the three corners (`doc/design.md`, "Start-up").
 
 ## Layout of the repository
 

@@ -27,7 +27,7 @@ A = 1 and about 1.71 with the follower's A of 0.98 and the drawn array's parasit
 
 | block | function | current at tt |
 |---|---|---|
-| kb_bias | NMOS mirror from ibias, PMOS unit diode, one replica follower for Vt and vtout, node i's target at vrefn/3, level servo with its Vb1 pass device, 0.25 uA Vb1 sink, preset loop and its divider | ibias 1.1, unit 0.7, replica 0.7, Vb1 driver 0.57 uA (0.12 uA more during preset) |
+| kb_bias | NMOS mirror from ibias, PMOS unit diode, one replica follower for Vt and vtout, node i's target at vrefn/3, level servo with its Vb1 pass device and 0.5 uA sink, both running with the plates' late phi1, preset loop and its divider | ibias 1.1, unit 0.7, replica 0.7, Vb1 driver and sink a few uA while p1 is high (0.12 uA more during preset) |
 | kb_buf | two PMOS followers, W/L 18/1 in three fingers, bulk to source; PMOS current sources 12.5/2 under resistive common-mode sensing and a 0.25 uA amplifier | 2 x 3.2 + 0.2 uA |
 | kb_sc | Ch, Cs, Cf per side; node i switches NMOS 1/0.5 with half-width dummies; o-side top switches 1.5/3 at L = 0.3u; long-channel gates on the bottom plates | none |
 | kb_cmp | four-input StrongARM with a weak tail, SR latch and drivers | dynamic |
@@ -47,16 +47,20 @@ every corner. The replica follower's gate sits on that tap and its source gives 
 plus the follower's Vsg at the follower's own current density. The buffer holds its output common
 mode at Vt with its common-mode feedback, and the level servo moves Vb1 until that feedback draws
 its nominal current, which brings node i to the target. The servo is a 9 nA transconductor into
-2 pF with a 1.5 MOhm zero resistor, driving a PMOS pass device (4/2 um) into Vb1. Vb1's load is the
-pair of Cs bottom plates, 1 pF switched at 1.25 MHz (about 0.8 MOhm), and a 0.25 uA sink for the
+2 pF with a 1.5 MOhm zero resistor, driving a PMOS pass device (8/2 um) into Vb1. Vb1's load is the
+pair of Cs bottom plates, 1 pF switched at 1.25 MHz (about 0.8 MOhm), and a 0.5 uA sink for the
 corners where Vb1 sits below the follower's Vsg. The charge balance needs
 
     Vb1 = 4.2*Vsg + 1.6*icm - 1.6*VMcm
 
 which is about 0.3 V at ff_hot and 0.87 V at ss_cold; the Cs bottom plate reaches it through a
-long-channel transmission gate. No plate draws on Vb1 in the sample cycle, so the pass device and
-the sink are both switched off there. Before, the pass device charged the reservoir through that
-cycle and raised Vb1 by up to 0.16 V, which left it in triode at 1.08 V.
+long-channel transmission gate. The plates take Vb1 only while p1, the late phi1 that connects them,
+is high, so the pass device (through a transmission gate on its drain) and the sink run then only,
+and through reset, which parks the plates, under the preset loop. Vb1 then holds its end-of-phi1
+level through phi2 and the sample cycle, and the pass device's least Vsd is set by the plates' own
+level. Before, it ran through phi2 as well and recharged the 2 pF reservoir to 0.12 V above that
+level, which left it in triode for part of every cycle at 1.08 V. The averaged models in `stab` and
+`bufgain` pass 0.45 of the driver's current (p1 is high for about 375 ns in 24 of the 25 cycles).
 
 After reset the controller holds `preset` for eight clock cycles while the loop already runs. In
 that time a second differential pair on the servo's own mirror (0.12 uA tail) holds Vb1 at
@@ -163,6 +167,35 @@ phi1 switches on and every switch on node i off), per side:
 The dummies are on while their switch is off, and their gate current at 1.32 V dominates. About
 1.4 nA shifts the held value by 0.3 mV in 100 ns on 0.5 pF of Ch, but the two sides leak nearly the
 same, so most of it is common mode.
+
+## Start-up
+
+The `startup` bench ramps the supply, the references and the bias over 10 us, releases a reset
+one cycle later and runs two conversions (50.1 us). It reads Vb1 and the common modes of node i and
+o at the end of every phi2 against the same cycle of the last conversion (`settle_us`), and prints
+the preset hand-over (vsz - vsv, the step on vsv in the 100 ns after preset falls, Vb1 and node i's
+common mode at that point, and node i's range while preset is high) and the least margin of the Vb1
+driver XMpa and the servo's output devices XMs2 and XMs4 over the last conversion
+(`vb1_driver_margin_mv`). The margin is read at the end of each phase where the device conducts;
+the least value anywhere from 20 ns after its turn-on, phase edges included, is printed beside it.
+`startfast` (`make startfast`, outside CI) is the same with a 0.5 us ramp, a reset released within
+the next cycle and three conversions, the third as the reference. From `signoff sim` on commit
+e0135a7, schematic with the extracted core:
+
+| item | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| settle_us, 10 us ramp | 14.37 | 19.51 | 16.91 |
+| vsz - vsv when preset falls | -0.6 mV | -4.1 mV | 6.2 mV |
+| step on vsv in 100 ns | -17.4 mV | -19.5 mV | -19.3 mV |
+| Vb1 when preset falls (last conversion's mean) | 0.714 (0.682) V | 0.978 (0.936) V | 0.294 (0.373) V |
+| node i common mode when preset falls | 0.227 V | 0.230 V | 0.242 V |
+| node i common mode while preset is high | 0.065 to 0.288 V | 0.055 to 0.278 V | -0.042 to 0.311 V |
+| vb1_driver_margin_mv (anywhere) | 52.2 (-65.3) XMs2 | -11.6 (-77.3) XMpa | 12.2 (-70.0) XMs2 |
+
+At ff_hot node i's common mode leaves the residue range (0.047 to 0.407 V) during preset. The dips
+that the margin's second figure shows fall in the first 100 ns of phi2 and of the first decision
+cycle after the sample (read off the saved waveforms of the tt and ss_cold runs); their cause was
+not traced further.
 
 ## Clock stop
 

@@ -126,7 +126,7 @@ to another edge without removing it. Its mirror legs had also been sized for a 1
 had to grow sixteenfold when the bias diode became 8u/4u twice. The first release's clock generator,
 which never stopped in those benches, is back in place; the lean one is kept out of the tree.
 
-## Start-up (five attempts, row not met)
+## Start-up (six attempts, row not met)
 
 The startup row asks for the loop to settle within 10 us of the end of a 10 us supply ramp. The
 `startup` bench releases a one-cycle reset after the ramp and compares Vb1, node i's common mode
@@ -202,8 +202,15 @@ checking again at every corner.
    node i's common mode rises to 0.28 V, and the servo needs about 10 us to recover. The known
    input is converted settled at every corner with one hidden conversion, so beta, dc_error and
    function are met at ss_cold (1.693, 0.85 LSB and 0.77 LSB). On commit a03b008, where the servo
-   also stops in the sample cycle, the row reads 12.99, 19.46 and 18.31 us. The row stays open
-   after five attempts.
+   also stops in the sample cycle, the row reads 12.99, 19.46 and 18.31 us.
+6. The Vb1 driver running with the plates' late phi1 only ("Vb1 driver headroom in the running
+   converter", attempt 5) changes the hand-over: 14.37, 19.51 and 16.91 us (`signoff sim` on
+   commit e0135a7). The bench now prints the hand-over: when preset falls vsz - vsv is -0.6, -4.1
+   and 6.2 mV and vsv steps by -17 to -20 mV within 100 ns at the three corners; Vb1 is then 0.714,
+   0.978 and 0.294 V against the last conversion's means of 0.682, 0.936 and 0.373 V, so the preset
+   still lands 30 to 80 mV off at each corner, and the servo takes the rest. Node i's common mode
+   stays inside the residue range during preset at tt and ss_cold but reaches -0.04 V at ff_hot.
+   The row stays open after six attempts.
 
 ## A figure from an aborted transient
 
@@ -404,6 +411,13 @@ release, each with `signoff sim signoff/kirbeta.toml startup --corner tt,ss_cold
 4. The same with XMpa 8/2 um and the sink also on through reset, so that Vb1 starts the preset low:
    the preset then overshot (Vb1 0.70 V at ff_hot against 0.38 V) and ff_hot again had no settled
    state in the record; XMpa read -6 mV at ss_cold at the phase ends, 71 mV at tt. Withdrawn.
+5. The same with the driver and a 0.5 uA sink both running through reset as before and with p1
+   after it (in the tree). The running Vb1 at ss_cold now spans 0.768 to 0.967 V (mean 0.936 V)
+   instead of 0.832 to 1.055 V, and its top is the plates' own level. The row reads 52.2 mV at tt
+   (XMs2), -11.6 mV at ss_cold (XMpa) and 12.2 mV at ff_hot (XMs2; why it sits so low there was
+   not traced), against 54.8, -104.3 and 11.3 mV for the design before (the same bench on commit cdf6596). `stab` reads 60.6, 73.2 and 61.5 degrees (preset
+   loop at tt, servo at ss_cold and ff_hot) and `bufgain`'s headroom 80.2, 75.8 and 53.4 mV. The
+   row stays open with these figures.
 
 At ss_cold the plates settle Vb1 at 0.93 to 0.96 V at the end of phi1, above the averaged
 network's 0.87 V, so at 1.08 V XMpa has about 0.13 V of Vsd against a Vdsat of at least 0.095 V
