@@ -222,7 +222,7 @@ is not complete, the row says so and the item stands in ``signoff/pending``.
        the sample: the running Vb1 at ss_cold spans 0.768 to 0.967 V instead of 0.832 to 1.055 V.
        The ``startup`` bench prints the least margin of the pass device and the servo's output
        devices over its last conversion (row vb1_driver_headroom, at least 50 mV). Not fixed: at
-       ss_cold the plates settle Vb1 at 0.93 to 0.96 V, which leaves the pass device about 0.13 V of
+       ss_cold the plates settle Vb1 at 0.93 to 0.97 V, which leaves the pass device 0.11 to 0.15 V of
        Vsd at 1.08 V against a Vdsat of at least 0.095 V, so the row reads -11.6 mV there (12.2 mV at
        ff_hot, XMs2); open after five recorded attempts (``doc/failures.md``). A 6 pF reservoir cost
        the servo its phase margin and was withdrawn.

@@ -101,28 +101,32 @@ overflowed conversion fails both, and the tester then converts again.
 ## Levels
 
 From the `bufgain` bench, whose second copy closes the servo through the averaged capacitor
-network, and its residue sweep (schematic with the extracted buffer, CI run on commit a03b008). The
+network, and its residue sweep (schematic with the extracted buffer, CI run on commit 4d9728c). The
 follower current comes from the same bench before the Vb1 driver changed; the followers and their
 current sources were not changed since.
 
 | item | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| node i, common mode | 0.226 V | 0.226 V | 0.215 V |
+| node i, common mode | 0.226 V | 0.227 V | 0.216 V |
 | node i, swept range | 0.047 to 0.407 V | 0.047 to 0.407 V | 0.047 to 0.407 V |
 | node o, range | 0.427 to 0.780 V | 0.486 to 0.840 V | 0.345 to 0.695 V |
 | Vt | 0.612 V | 0.668 V | 0.531 V |
-| Vb1, settled (averaged model) | 0.639 V | 0.872 V | 0.328 V |
-| Vb1 in the running converter, mean | 0.699 V | 0.956 V | 0.382 V |
-| Vb1 in the running converter, range | 0.620 to 0.788 V | 0.832 to 1.055 V | 0.346 to 0.422 V |
+| Vb1, settled (averaged model) | 0.637 V | 0.870 V | 0.326 V |
+| Vb1 in the running converter, mean | 0.682 V | 0.936 V | 0.373 V |
+| Vb1 in the running converter, range | 0.576 to 0.705 V | 0.768 to 0.967 V | 0.339 to 0.401 V |
 | follower current | 3.18 uA | 2.77 uA | 3.70 uA |
 | least gain | 0.980 | 0.983 | 0.972 |
-| least saturation margin | 94 mV | 81 mV | 69 mV |
+| least saturation margin (averaged point) | 80 mV | 76 mV | 53 mV |
+| vb1_driver_margin_mv (running converter) | 52.2 mV | -11.6 mV | 12.2 mV |
 
 VM is 0.68 or 1.00 V. The running converter's Vb1 comes from the `startup` bench's last conversion
-in the same CI run. Its mean sits above the averaged model's, because each phi1 draws about 0.4 pC
-from the 2 pF reservoir and the plates take Vb1 at the end of that droop. At ss_cold the top of the
-waveform, 1.055 V, leaves the pass device in triode for part of every cycle. The `bufgain` margin is
-read at the averaged point and does not show it.
+in the same CI run. It now rises to the plates' own level at the end of p1 and holds there through
+phi2 and the sample; each p1 first drops it by the 0.4 pC that the plates take from the 2 pF
+reservoir. That level, 0.93 to 0.97 V at ss_cold, lies above the averaged model's 0.870 V, so the
+averaged point in `bufgain` still reads the driver about 60 mV more favourably than the running
+converter. At 1.08 V the pass device then has 0.11 to 0.15 V of Vsd against a Vdsat of about 0.13 V, and
+`vb1_driver_margin_mv` misses at ss_cold (see `doc/failures.md`, "Vb1 driver headroom in the
+running converter"). Before this release's last change Vb1 swung 0.832 to 1.055 V at ss_cold.
 
 ## Clock generator timing
 
@@ -249,7 +253,27 @@ times, each run on one core: `dc` 610 to 637 s a corner, `conv` 734 to 769 s, `s
 `bufgain`, `stab` and `switches` under 6 s each. The converter's benches are about 90% of it.
 The run on commit a03b008 took 1206 s of wall time and 6617 s of CPU, 110 core-minutes, with
 `dc` at 775 to 790 s a corner and `conv` at 840 to 883 s, on the same netlist but for one switch in
-the servo's tail and on a machine that was busier for part of the run, so we size each bench's time-out from this slower run.
+the servo's tail and on a machine that was busier for part of the run.
+
+A later CI run on another machine stopped `dc`, `conv`, `startup` and `power` at those time-outs
+(26, 29, 10 and 11 minutes). The machine of the next session was as slow: an 8 us slice of `dc` at
+tt (commit e0135a7's netlist with `.option acct`, `tran` cut to 8 us) took 47,706 iterations in
+170 s, about 3.6 ms an iteration where the earlier machine had taken about 0.9 ms, with the same
+iteration counts as before. On that slice, with nothing else changed:
+
+| options | iterations |
+|---|---|
+| as signed off (method=gear, reltol=1e-4, trtol 1 from the XSPICE devices) | 47,706 |
+| xtrtol=7 | 30,746 |
+| xtrtol=3 | 35,876 |
+| reltol=2e-4 | 39,206 |
+| reltol=2e-4 and xtrtol=3 | 30,752 |
+| largest step 40 ns | 47,584 |
+
+None of these is used: xtrtol stopped the converter's transients before ("xtrtol withdrawn" in
+`doc/failures.md`), reltol=1e-3 moved the comparator's trip point by 2 mV, and reltol=2e-4 was not
+checked against the rows' figures. Each bench's time-out is now about twice its run on one core of
+the slow machine.
 
 ## Layout of the core
 

@@ -419,8 +419,8 @@ release, each with `signoff sim signoff/kirbeta.toml startup --corner tt,ss_cold
    loop at tt, servo at ss_cold and ff_hot) and `bufgain`'s headroom 80.2, 75.8 and 53.4 mV. The
    row stays open with these figures.
 
-At ss_cold the plates settle Vb1 at 0.93 to 0.96 V at the end of phi1, above the averaged
-network's 0.87 V, so at 1.08 V XMpa has about 0.13 V of Vsd against a Vdsat of at least 0.095 V
+At ss_cold the plates settle Vb1 at 0.93 to 0.97 V at the end of phi1, above the averaged
+network's 0.87 V, so at 1.08 V XMpa has 0.11 to 0.15 V of Vsd against a Vdsat of at least 0.095 V
 even in deep weak inversion (a PSP sweep of sg13_lv_pmos at ss, 0 C, 1.5 to 3 uA, W/L from 4 to
 64): 50 mV above Vdsat is out of reach for any PMOS driver from vdd at this level plan.
 
@@ -492,7 +492,8 @@ waits for the controller in transistors.
 
 The row asks for 0.3 mV at every corner and reads 0.72, 0.46 and 2.33 mV at tt, ss_cold and ff_hot
 in the CI run on commit c7c4da2, and 0.77, 0.59 and 2.31 mV on commit a03b008, where the servo's
-tail also stops in the sample cycle. The attempts, each with `bufsettle` at the corners:
+tail also stops in the sample cycle, and 0.65, 0.48 and 2.40 mV on commit 4d9728c, where the Vb1
+driver runs in p1 only. The attempts, each with `bufsettle` at the corners:
 1. The level plan of the second release put node i near 0.23 V at ff_hot, where leakage had pulled
    it to ground: 12.96 mV ("Corner findings not yet mended") fell to 2.5 mV (R15 in
    `doc/design_review.rst`, and the level table in `doc/design.md`).
