@@ -164,9 +164,14 @@ is not complete, the row says so and the item stands in ``signoff/pending``.
        ``switches`` bench (a floating top plate had stalled its operating point; now 920 instead of 860,000
        iterations), ``cmp`` (a binary search, a fifth) and ``bufsettle`` (one transient, a half)
        are cheaper. The clock generator lost its unused phi2 lines (246 instead of 296 MOS
-       devices). A whole ``.ci/run`` on 8 cores now takes 17 to 20 minutes and 97 to 110
-       core-minutes, and ``dc`` and ``conv`` 10.6 to 13.2 and 12.8 to 14.7 minutes of one core at
-       their slowest corner.
+       devices). A whole ``.ci/run`` on 8 cores took 17 to 20 minutes and 97 to 110 core-minutes
+       on the machine of those runs, and ``dc`` and ``conv`` 10.6 to 13.2 and 12.8 to 14.7 minutes
+       of one core at their slowest corner. Not fixed: on a slower machine, with the same iteration
+       counts, the run on commit 4d9728c took 65 minutes and 375 core-minutes (``dc`` 41 to 45 and
+       ``conv`` 52 to 55 minutes a corner), and a CI run on such a machine stopped at the old
+       time-outs. The time-outs are now twice the slow machine's times; xtrtol and a looser reltol
+       cut an 8 us slice by up to 36% of its iterations but are not used (``doc/design.md``,
+       "Simulation cost").
      - ``.ci/run`` output; iteration counts in ``doc/design.md``.
    * - R19
      - The decoder's moving parasitics were 2.6 times the plan's budget.

@@ -49,25 +49,26 @@ be accurate.
 ## Results
 
 Every figure below comes from the testbench named in its row, in one run of `.ci/run` on a clean
-clone of commit a03b008 (`signoff run`, schematic blocks with the drawn core kb_sc and kb_buf
+clone of commit 4d9728c (`signoff run`, schematic blocks with the drawn core kb_sc and kb_buf
 extracted, capacitance only). `signoff/pending` lists every row that is not met or not built.
 
 | row | limit | tt | ss_cold | ff_hot | testbench | status |
 |---|---|---|---|---|---|---|
-| function_tt | at most 2 LSB | 0.56 | | | conv | met |
-| function | at most 2 LSB | 0.56 | 0.75 | 1.20 | conv | met |
-| dc_error | at most 2 LSB | 0.27 | 0.80 | 1.83 | dc | met |
-| beta | 1.40 to 1.80 | 1.693 | 1.692 | 1.662 | dc | met |
+| function_tt | at most 2 LSB | 0.37 | | | conv | met |
+| function | at most 2 LSB | 0.37 | 0.94 | 1.09 | conv | met |
+| dc_error | at most 2 LSB | 0.22 | 1.00 | 1.70 | dc | met |
+| beta | 1.40 to 1.80 | 1.696 | 1.692 | 1.662 | dc | met |
 | buffer_gain | at least 0.85 V/V | 0.980 | 0.983 | 0.972 | bufgain | met |
-| buffer_settling | at most 0.3 mV | 0.77 | 0.59 | 2.31 | bufsettle | open after three attempts |
-| headroom_buffer | at least 50 mV | 94.1 | 81.4 | 68.5 | bufgain | met |
+| buffer_settling | at most 0.3 mV | 0.65 | 0.48 | 2.40 | bufsettle | open after three attempts |
+| headroom_buffer | at least 50 mV | 80.2 | 75.8 | 53.4 | bufgain | met |
 | headroom_switch | at most 10 kOhm | 3.66 | 9.34 | 3.16 | switches | met |
 | comparator_offset | 3 sigma at most 25 mV | 13.64 (30 samples) | | | cmp | met |
-| stability | at least 60 deg | 63.8 | 74.2 | 61.9 | stab | met |
-| startup | at most 10 us | 12.99 | 19.46 | 18.31 | startup | open after five attempts |
-| power | at most 20 uW | analog alone 14.85 | | | power | open: no total_uw yet |
+| stability | at least 60 deg | 60.6 | 73.2 | 61.5 | stab | met |
+| startup | at most 10 us | 14.37 | 19.51 | 16.91 | startup | open after six attempts |
+| power | at most 20 uW | analog alone 15.01 | | | power | open: no total_uw yet |
 | sndr, model_beta | | | | | model | not built |
 | logic and flow rows | | | | | ctrl, flow | not built |
+| vb1_driver_headroom (project's own) | at least 50 mV | 52.2 | -11.6 | 12.2 | startup | open after five attempts |
 
 The drawn core passes `signoff run signoff/core.toml`: DRC and LVS clean, and the buffer's gain
 extracted is 0.981, 0.983 and 0.975 at tt, ss_cold and ff_hot. The comparator's offset is the mean
@@ -76,18 +77,23 @@ of three loops: the common-mode feedback, the level servo (through an averaged m
 capacitor network) and the preset loop. The DC and conversion errors are decoded with one set of
 loop constants, fitted at tt (`make loopfit`, see `doc/design.md`).
 
-After reset a preset loop holds Vb1 at the corner's own charge-balance level for eight cycles,
-and the first conversion is hidden, so the known input is converted with the level servo settled
-at every corner. The estimator refuses a known-input word that no working loop gives, so a
-tester converts again instead of storing a wrong beta. The start-up row still misses, because the
-step at the release of reset overshoots before the slow servo takes over. buffer_settling misses at ff_hot through the gate
-current of the switches on node i, and at tt and ss_cold because the common mode is still settling
-400 ns after the first phi2. With ten fixed mismatch seeds at tt (`make mismatch`,
-`doc/mismatch.md`, run on an earlier design) the tester's two-point procedure decodes the three DC
-inputs within 0.87 LSB, and the one-point procedure, which cannot tell an input offset from the
-radix, reaches 16.9 LSB on a seed with 5.7 mV of offset (offset sigma 2.4 mV). The findings and
-attempts are in `doc/failures.md`, the corner crossings in `doc/crossings.md` (also from an
-earlier design), and the layout in `doc/design.md`.
+After reset a preset loop holds Vb1 at the corner's own charge-balance level for eight cycles, and
+the first conversion is hidden, so the known input is converted with the level servo settled at
+every corner. The estimator refuses a known-input word that no working loop gives, so a tester
+converts again instead of storing a wrong beta. The start-up row still misses, because the preset
+lands 30 to 80 mV off the running level and the slow servo takes the rest. After a 0.5 us supply
+ramp with a one-cycle reset, ss_cold takes 39.4 us (`make startfast`), so the first shown conversion
+there is unsettled; the `startup` bench holds rst_n low for 10.6 us from power-up and ss_cold
+settles in 19.5 us, and resets between the two were not run. The Vb1 driver runs only while the Cs
+plates take Vb1, so Vb1 no longer rises above their level, but at ss_cold that level (0.93 to 0.97
+V) leaves the driver too little headroom at 1.08 V (vb1_driver_headroom). buffer_settling misses at
+ff_hot through the gate current of the switches on node i, and at tt and ss_cold because the common
+mode is still settling 400 ns after the first phi2. With ten fixed mismatch seeds at tt (`make
+mismatch`, `doc/mismatch.md`, run on an earlier design) the tester's two-point procedure decodes the
+three DC inputs within 0.87 LSB, and the one-point procedure, which cannot tell an input offset from
+the radix, reaches 16.9 LSB on a seed with 5.7 mV of offset (offset sigma 2.4 mV). The findings and
+attempts are in `doc/failures.md`, the corner crossings in `doc/crossings.md`, and the layout in
+`doc/design.md`.
 
 ## Use
 
@@ -97,16 +103,19 @@ tools and the kit are those of the machine image):
     make demo    # draws the core, converts three DC inputs at tt on transistors, prints the bits, beta and decoded values
     make test    # unit tests of the estimator, decoder and measurements, and the controller's tests
 
-`make demo` runs the `dc` testbench on the extracted core, 10 to 13 minutes on one core.
+`make demo` runs the `dc` testbench on the extracted core, 10 to 45 minutes on one core
+depending on the machine.
 
 The project needs `signoff`, the sign-off tool installed on the machine: `signoff run
 signoff/kirbeta.toml` runs every testbench at typical, slow and fast corners and holds each figure
 to the specification, and `signoff run signoff/core.toml` checks the drawn core (DRC, LVS,
 extraction and its own row). Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that every failure is on the pending list. `.ci/run` builds everything, runs the tests, runs
-`signoff run` on each configuration, prints `signoff/pending` and the run's wall and CPU time. On 8
-cores the whole run took 20 minutes of wall time and 110 core-minutes of CPU (commit a03b008), so
-a 2-core machine needs about an hour.
+`signoff run` on each configuration, prints `signoff/pending` and the run's wall and CPU time. On
+the 8-core machine of the last run it took 65 minutes of wall time and 375 core-minutes of CPU
+(commit 4d9728c), with `dc` and `conv` at 41 to 45 and 52 to 55 minutes a corner, where an earlier,
+faster machine had run the same benches in 98 core-minutes; a 2-core machine of the slower kind
+would not finish within two hours.
 
 Other targets: `make layout` draws the core into `build/layout/`, `make gmid` writes gm/ID tables
 to `build/gmid/`, `make loopfit` fits the decoder's loop constants from a run of the whole converter

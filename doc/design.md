@@ -196,6 +196,25 @@ e0135a7, schematic with the extracted core:
 | node i common mode while preset is high | 0.065 to 0.288 V | 0.055 to 0.278 V | -0.042 to 0.311 V |
 | vb1_driver_margin_mv (anywhere) | 52.2 (-65.3) XMs2 | -11.6 (-77.3) XMpa | 12.2 (-70.0) XMs2 |
 
+`make startfast` on commit 9b321da (the same circuit, schematic with the extracted core):
+
+| item | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| settle_us, 0.5 us ramp and one-cycle reset | 14.06 | 39.4 | 15.69 |
+| vsz - vsv when preset falls | -8.7 mV | 30.7 mV | -0.6 mV |
+| step on vsv in 100 ns | -1.3 mV | -58.4 mV | 1.4 mV |
+| Vb1 when preset falls (last conversion's mean) | 0.792 (0.682) V | 0.606 (0.935) V | 0.382 (0.371) V |
+| node i common mode when preset falls | 0.190 V | 0.411 V | 0.206 V |
+| node i common mode while preset is high | 0.087 to 0.379 V | 0.245 to 0.536 V | 0.130 to 0.297 V |
+| vb1_driver_margin_mv | 52.5 | -6.1 | 14.1 |
+
+After a fast ramp and a short reset at ss_cold, Vb1 has had only 1.1 us of reset to rise from zero,
+and the eight preset cycles leave it at 0.61 V against 0.94 V; node i's common mode then leaves the
+residue range and the output common mode settles only 39.4 us after the ramp, inside the first shown
+conversion. In the `startup` bench the reset lasts 10.6 us from power-up (the 10 us ramp and 0.6 us
+after it) and ss_cold settles in 19.5 us. Until the preset is mended, the datasheet must ask for a
+reset held that long from power-up; shorter resets between the two were not run.
+
 At ff_hot node i's common mode leaves the residue range (0.047 to 0.407 V) during preset. The dips
 that the margin's second figure shows fall in the first 100 ns of phi2 and of the first decision
 cycle after the sample (read off the saved waveforms of the tt and ss_cold runs); their cause was

@@ -210,6 +210,10 @@ checking again at every corner.
    0.978 and 0.294 V against the last conversion's means of 0.682, 0.936 and 0.373 V, so the preset
    still lands 30 to 80 mV off at each corner, and the servo takes the rest. Node i's common mode
    stays inside the residue range during preset at tt and ss_cold but reaches -0.04 V at ff_hot.
+   `startfast` (0.5 us ramp, reset released at 1.1 us) settles in 14.06 and 15.69 us at tt and
+   ff_hot but 39.4 us at ss_cold, where Vb1 has had too little reset to rise from zero and the
+   preset ends at 0.61 V against 0.94 V, with node i's common mode up to 0.54 V: the first shown
+   conversion after such a start is unsettled at ss_cold.
    The row stays open after six attempts.
 
 ## A figure from an aborted transient
@@ -423,6 +427,20 @@ At ss_cold the plates settle Vb1 at 0.93 to 0.97 V at the end of phi1, above the
 network's 0.87 V, so at 1.08 V XMpa has 0.11 to 0.15 V of Vsd against a Vdsat of at least 0.095 V
 even in deep weak inversion (a PSP sweep of sg13_lv_pmos at ss, 0 C, 1.5 to 3 uA, W/L from 4 to
 64): 50 mV above Vdsat is out of reach for any PMOS driver from vdd at this level plan.
+
+## Crossings after the Vb1 driver change
+
+`make crossings` on the design of commit 4d9728c (`doc/crossings.md`) finds three misses, none
+mended:
+- At ff, 1.08 V, 85 C the least saturation margin in `bufgain` is 28.4 mV (36.3 mV before the
+  change). The device is the servo pair's output NMOS XMs2, Vds 0.156 V against Vdsat 0.127 V: its
+  drain vsv sits at 0.797 V, because the Vb1 driver now needs about twice the current while p1 is
+  high and so a larger Vsg.
+- The level servo's phase margin is 59.1 degrees at ss, 1.32 V, 0 C and 57.3 degrees at ss with
+  bcs passives, 1.08 V, 0 C; its crossover rose to 83 and 51 kHz.
+- `bufsettle` misses at the three crossings where it ran (0.68 to 1.07 mV) and stopped at ff with
+  wcs passives with "timestep too small, trouble with node vrefp" at 4.44 us, so that crossing
+  gives no figure.
 
 ## Larger Vb1 reservoir withdrawn
 
