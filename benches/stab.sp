@@ -40,10 +40,10 @@ Rn cm in 1k
 * cycle late. The Cs bottom plates draw 2*Cs*f*(Vb1 - o + i) from vb1, a load of 0.8 MOhm.
 Vrun run 0 0
 Vp1on p1on 0 {vdd}
-* The driver and the sink run in phi1 only, p1 is high for about 375 ns in 24 of the 25
-* cycles of a conversion, so the averaged model passes 0.45 of their current: Fduty2 takes 0.55
-* of what leaves the vb1 pin, and Cduty2
-* puts back that share of the 2 pF reservoir's current, which the pin also carries.
+* The driver and the sink run only while p1 is high, about 375 ns in 24 of the 25 cycles of a
+* conversion, so the averaged model passes 0.45 of their current: Fduty2 takes 0.55 of what leaves
+* the vb1 pin, and Cduty2 puts back that share of the 2 pF reservoir's current, which the pin also
+* carries.
 Xbias2 vdd 0 ibias2 run run p1on vrefn vcs2 vt2 vb12p kb_bias
 Vdrv2 vb12p vb12 0
 Fduty2 vb12 0 Vdrv2 0.55

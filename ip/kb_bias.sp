@@ -9,7 +9,7 @@ XMst xs presetb xsu vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2
 * what it would integrate: a clock stopped in sample would otherwise wind it up.
 XMss xsu idleb xst vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ servo off in sample
 XGi idleb ph_s presetb vdd vss kb_bias_nand
-XMn3 vbs ibias vss vss sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 0.5 uA sink in p1 (0.22 uA mean): Vb1 needs a pull-down where it sits below the follower's Vsg
+XMn3 vbs ibias vss vss sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ sink of 0.5 to 0.7 uA while p1 is high: Vb1 needs a pull-down where it sits below the follower's Vsg
 XWn ibias vss cparasitic c=5f
 
 * PMOS UNIT
@@ -72,7 +72,7 @@ XIh hold holdb vdd vss kb_bias_inv
 * XMpa's least Vsd is set by the plates' own level instead of the top of a 0.2 V recharge ramp.
 * Through reset, which parks the plates, both run all the time under the preset loop.
 XMpa pd vsv vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ twice the 4/2 um of a driver that ran all cycle: the same mean gm at under half duty
-XMpgp vb1 drvb pd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ switch on XMpa's drain: a few mV at 3 uA near 0.9 V
+XMpgp vb1 drvb pd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ switch on XMpa's drain, sized for a few mV at 3 uA near 0.9 V
 XMpgn vb1 drv pd vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ NMOS half: Vb1 spans 0.3 to 0.95 V over the corners
 XMsg vb1 drv vbs vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sink with the driver
 XGd drvb p1 hold vdd vss kb_bias_nor

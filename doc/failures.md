@@ -415,7 +415,7 @@ release, each with `signoff sim signoff/kirbeta.toml startup --corner tt,ss_cold
 4. The same with XMpa 8/2 um and the sink also on through reset, so that Vb1 starts the preset low:
    the preset then overshot (Vb1 0.70 V at ff_hot against 0.38 V) and ff_hot again had no settled
    state in the record; XMpa read -6 mV at ss_cold at the phase ends, 71 mV at tt. Withdrawn.
-5. The same with the driver and a 0.5 uA sink both running through reset as before and with p1
+5. The same with the driver and a 0.5 uA sink (0.5 to 0.7 uA as its Vds moves) both running through reset as before and with p1
    after it (in the tree). The running Vb1 at ss_cold now spans 0.768 to 0.967 V (mean 0.936 V)
    instead of 0.832 to 1.055 V, and its top is the plates' own level. The row reads 52.2 mV at tt
    (XMs2), -11.6 mV at ss_cold (XMpa) and 12.2 mV at ff_hot (XMs2; why it sits so low there was
