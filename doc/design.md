@@ -184,7 +184,7 @@ driver XMpa and the servo's output devices XMs2 and XMs4 over the last conversio
 the least value anywhere from 20 ns after its turn-on, phase edges included, is printed beside it.
 `startfast` (`make startfast`, outside CI) is the same with a 0.5 us ramp, a reset released within
 the next cycle and three conversions, the third as the reference. From `signoff sim` on commit
-e0135a7, schematic with the extracted core:
+e0135a7 and the same in the CI run on 4d9728c, schematic with the extracted core:
 
 | item | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -275,10 +275,11 @@ The run on commit a03b008 took 1206 s of wall time and 6617 s of CPU, 110 core-m
 the servo's tail and on a machine that was busier for part of the run.
 
 A later CI run on another machine stopped `dc`, `conv`, `startup` and `power` at those time-outs
-(26, 29, 10 and 11 minutes). The machine of the next session was as slow: an 8 us slice of `dc` at
-tt (commit e0135a7's netlist with `.option acct`, `tran` cut to 8 us) took 47,706 iterations in
-170 s, about 3.6 ms an iteration where the earlier machine had taken about 0.9 ms, with the same
-iteration counts as before. On that slice, with nothing else changed:
+(26, 29, 10 and 11 minutes). The machine of the run on commit 4d9728c was as slow: `dc` took 2,460
+to 2,704 s a corner there against 564 to 572 s in the run on commit d1f3bcc, about 4.5 times longer
+for nearly the same netlist. An 8 us slice of `dc` at tt (a netlist of this release's second Vb1
+driver attempt, with `.option acct`, `tran` cut to 8 us) took 47,706 iterations in 170 s on that
+machine, 3.6 ms an iteration. On that slice, with nothing else changed:
 
 | options | iterations |
 |---|---|

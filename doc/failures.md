@@ -205,7 +205,7 @@ checking again at every corner.
    also stops in the sample cycle, the row reads 12.99, 19.46 and 18.31 us.
 6. The Vb1 driver running with the plates' late phi1 only ("Vb1 driver headroom in the running
    converter", attempt 5) changes the hand-over: 14.37, 19.51 and 16.91 us (`signoff sim` on
-   commit e0135a7). The bench now prints the hand-over: when preset falls vsz - vsv is -0.6, -4.1
+   commit e0135a7, and the same in the CI run on 4d9728c). The bench now prints the hand-over: when preset falls vsz - vsv is -0.6, -4.1
    and 6.2 mV and vsv steps by -17 to -20 mV within 100 ns at the three corners; Vb1 is then 0.714,
    0.978 and 0.294 V against the last conversion's means of 0.682, 0.936 and 0.373 V, so the preset
    still lands 30 to 80 mV off at each corner, and the servo takes the rest. Node i's common mode
