@@ -113,7 +113,7 @@ extraction and its own row). Only a last line of SIGNOFF PASS is signed off; SIG
 that every failure is on the pending list. `.ci/run` builds everything, runs the tests, runs
 `signoff run` on each configuration, prints `signoff/pending` and the run's wall and CPU time. On
 the 8-core machine of the last run it took 65 minutes of wall time and 375 core-minutes of CPU
-(commit 4d9728c), with `dc` and `conv` at 41 to 45 and 52 to 55 minutes a corner, where an earlier,
+(commit 4d9728c; 59 minutes and 325 core-minutes on commit ed5742d), with `dc` and `conv` at 41 to 45 and 52 to 55 minutes a corner, where an earlier,
 faster machine had run the same benches in 98 core-minutes; a 2-core machine of the slower kind
 would not finish within two hours.
 
