@@ -167,7 +167,7 @@ def startup(folder, bench="startup"):
           f"{'inside' if inside else 'OUTSIDE'} the residue range {RESIDUE[0]} to {RESIDUE[1]} V")
     margins = driver_margin(time, columns, window, timing.loop_start)
     print("least Vds - Vdsat over the last conversion at the phase ends where each device conducts "
-          "(and anywhere from 20 ns after its turn-on): "
+          f"(and anywhere from {TURN_ON * 1e9:g} ns after its turn-on): "
           + ", ".join(f"{name} {ends * 1e3:.1f} mV ({anywhere * 1e3:.1f} mV)" for name, (ends, anywhere) in margins.items()))
     print(f"vb1_driver_margin_mv = {min(ends for ends, _ in margins.values()) * 1e3:.4g}")
     print(f"settle_us = {max(settle.values()) * 1e6:.4g}")
