@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/kirbeta.toml
 STAMP := build/.setup
 
-.PHONY: all setup rtl layout gmid loopfit demo test signoff mismatch crossings clockstop startfast clean
+.PHONY: all setup rtl layout gmid loopfit demo test signoff mismatch crossings clockstop startfast plots clean
 
 all: rtl
 
@@ -11,7 +11,7 @@ setup: $(STAMP)
 
 $(STAMP): pyproject.toml
 	mkdir -p $(@D)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest gdstk
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest gdstk matplotlib
 	touch $@
 
 # RTL
@@ -65,6 +65,13 @@ clockstop: setup rtl layout
 startfast: setup rtl layout
 	-signoff sim $(CONFIG) startfast --corner tt,ss_cold,ff_hot -j 3 --out build/startfast
 	cat build/startfast/spec/startfast/*/post.log
+
+# DATASHEET PLOTS
+# From the run folders of a sign-off run (RUNS), into doc/
+RUNS ?= build/signoff/kirbeta/spec
+
+plots: setup
+	$(PYTHON) tools/plots.py $(RUNS)
 
 clean:
 	rm -rf build

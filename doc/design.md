@@ -295,6 +295,22 @@ None of these is used: xtrtol stopped the converter's transients before ("xtrtol
 checked against the rows' figures. Each bench's time-out is now about twice its run on one core of
 the slow machine.
 
+The same slice on the design of commit 9832865 (`dc` at tt from a `signoff sim` run folder, 8 us,
+`rusage all`) took 48,752 iterations over 10,091 accepted and 3,955 rejected time points, with
+183 of its 216 s in device loading. Profiling it with perf put 52% of the samples in the PSP model's
+library and 15% in the maths library that it calls. A 5.2 us run of the same folder that wrote its
+time points shows where they fall: of the 4,412 accepted points between 2 and 5.2 us, 96% lie within
+60 ns of a clock edge, in bursts of about 100 points within 2 ns (the phase lines, the strobe, the
+end of the gap and the late switches), and the rest of each phase runs at the 20 ns largest step.
+The cost of a bench is therefore about the number of clock edges it simulates times the devices,
+and neither changes with the options that do not stop the converter.
+
+The rows need about 937 us of the whole converter in one `.ci/run`: `dc` 101.5 us and `conv`
+121.5 us at three corners, `startup` 50.1 us at three, `power` 40.4 us at tt and `bufsettle`
+25.7 us at three. At 25 s of one core a microsecond, as on the machine of the CI run on commit
+4d9728c, that is about 390 core-minutes, and 120 core-minutes would need about 7.5 s a microsecond.
+The earlier machine ran at about 5.6 s a microsecond (the run on commit c7c4da2 above).
+
 ## Layout of the core
 
 `layout/core.py` draws kb_sc and kb_buf with gdstk from the kit's PCells (`make layout`). The

@@ -269,6 +269,15 @@ xtrtol), but a two-conversion `loopfit` run of the schematic core with the same 
 6.44 us ("trouble with node vrefp"). Without xtrtol the delay changes nothing (35,327 against 35,881
 iterations in the 6 us slice), so neither is used.
 
+A third look on the design of commit 9832865, with `xtrtol=7` added to the [spice] options of a
+scratch copy of the configuration (`signoff sim` of `dc` and `conv` at the three corners, six runs
+at once on 8 cores): `dc` ran through at tt (beta 1.6957, error_lsb 0.213, against 1.696 and 0.22
+without it) and ff_hot (1.662 and 1.683 against 1.662 and 1.70) in 1734 and 1785 s of one core,
+about two thirds of the CI run's 2544 and 2460 s. It stopped at ss_cold at 82.0419 us, and `conv`
+stopped at ss_cold at 62.0421 us and at tt at 112.426 us, each with "timestep too small, cause
+unrecorded" 26 to 42 ns after a rising clock edge, in the gap where the comparator decides. The
+`conv` run at ff_hot was stopped by hand. Three stops in five runs keep the default.
+
 ## Lean clock generator, second try
 
 The lean clock generator was tried again with two changes aimed at the XSPICE side of the stops:
