@@ -109,7 +109,7 @@ After a 0.5 us ramp with a one-cycle reset, ss_cold took 39.4 us (`make startfas
 so the first shown conversion there was not settled. Resets between 1.1 and 10.6 us were not run.
 
 The clock should run without stopping. With the clock held low for 20 us inside a sample cycle at
-tt, the next two words were valid and within 2 LSB (`make clockstop`). After a longer stop, or a stop
+tt, the next two words were valid and within 0.27 LSB (`make clockstop` on commit 9832865). After a longer stop, or a stop
 at another corner, which were not run, pulse rst_n.
 
 ## Tester procedure

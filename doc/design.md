@@ -224,7 +224,7 @@ not traced further.
 
 `make clockstop` runs the `clockstop` bench at tt: the known input, then the clock held low for
 20 us inside the next sample cycle, then two DC inputs (0.01 and 0.2 V), decoded with the beta of
-the known input. We ran it on 2026-12-21 on the design in the tree (commit adb8635) and, for
+the known input. We ran it on 2026-12-21 on the design of commit adb8635 and, for
 comparison, on the design before the servo's tail stopped in the sample cycle (commit eee355c),
 both schematic with the extracted core.
 
@@ -232,9 +232,12 @@ both schematic with the extracted core.
 |---|---|---|---|
 | servo off in the sample cycle | 1.6932 | 0.38 LSB | 0.27 LSB |
 | servo running in the sample cycle | 1.6936 | 1.06 LSB | 0.24 LSB |
+| Vb1 driver running with p1 only (commit 9832865) | 1.6957 | 0.27 LSB | 0.20 LSB |
 
-Both words after the stop are flagged valid and decode within the 2 LSB of the DC rows. The
-datasheet will still ask for a continuous clock, or a pulse on rst_n after a stop.
+We ran it again on 2026-12-22 on the Vb1 driver that runs only while p1 is high (commit 9832865,
+the design in the tree, 2,801 s of one core). All words after the stop are flagged valid and
+decode within the 2 LSB of the DC rows. The datasheet still asks for a continuous clock, or a pulse
+on rst_n after a stop.
 
 ## Simulation cost
 
