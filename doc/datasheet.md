@@ -105,8 +105,11 @@ clocks, during which a preset loop drives Vb1 to the corner's own charge-balance
 first conversion is not shown. The level servo then settles the output common mode within 14 to
 20 us of the end of a 10 us ramp (startup bench), which is above the 10 us of the specification.
 
-After a 0.5 us ramp with a one-cycle reset, ss_cold took 39.4 us (`make startfast`, outside CI),
-so the first shown conversion there was not settled. Resets between 1.1 and 10.6 us were not run.
+After a 0.5 us ramp with the reset released at 10.6 us, the output common mode settled 24.4 us
+(tt) and 29.3 us (ss_cold) from power-up, before the first shown conversion (the startup bench with
+a 0.5 us ramp, outside CI). After a 0.5 us ramp with a one-cycle reset, ss_cold took 39.4 us
+(`make startfast`), so the first shown conversion there was not settled. Resets between 1.1 and
+10.6 us were not run.
 
 The clock should run without stopping. With the clock held low for 20 us inside a sample cycle at
 tt, the next two words were valid and within 0.27 LSB (`make clockstop` on commit 9832865). After a longer stop, or a stop

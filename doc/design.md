@@ -215,6 +215,13 @@ conversion. In the `startup` bench the reset lasts 10.6 us from power-up (the 10
 after it) and ss_cold settles in 19.5 us. Until the preset is mended, the datasheet must ask for a
 reset held that long from power-up; shorter resets between the two were not run.
 
+The `startup` bench with its ramp cut to 0.5 us and the reset still released at 10.6 us (a scratch
+copy of the deck under `signoff sim` at tt and ss_cold, on commit f6de63b) settled 14.36 and 19.3 us
+after the 10 us point, 24.4 and 29.3 us from power-up, before the first shown conversion at 30 us.
+At ss_cold preset fell with Vb1 at 0.978 V against a mean of 0.937 V, the same hand-over as after
+the 10 us ramp. A reset held for 10.6 us from the start of the ramp is therefore enough after either
+ramp.
+
 At ff_hot node i's common mode leaves the residue range (0.047 to 0.407 V) during preset. The dips
 that the margin's second figure shows fall in the first 100 ns of phi2 and of the first decision
 cycle after the sample (read off the saved waveforms of the tt and ss_cold runs); their cause was
