@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work started, and a second review of the plan added three
-cases (C1 to C3). The first release was reviewed in turn (R13 to R21), and so was the drawn core
-(R22 to R26). Each finding is kept below
-with its failing case, its severity, the fix, and the testbench or run that covers it. Where the fix
-is not complete, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed before design work started, and a second review of the plan added three cases
+(C1 to C3). The first release was reviewed in turn (R13 to R21), and so was the drawn core (R22 to
+R26), then the datasheet (R27). Each finding is kept below with its failing case, its severity, the
+fix, and the testbench or run that covers it. Where the fix is not complete, the row says so and the
+item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -252,3 +252,8 @@ is not complete, the row says so and the item stands in ``signoff/pending``.
        with the driver of R24. The clock is to run continuously, or rst_n is
        pulsed after a stop.
      - ``make clockstop`` (tt, outside CI; ``doc/design.md``, "Clock stop").
+   * - R27
+     - Beta from 27 C and 1.2 V failed 2 LSB at 85 C and 1.32 V. 300 kOhm sources failed too.
+     - wrong codes in use
+     - The datasheet states both conditions.
+     - Whole-macro runs outside CI.

@@ -4,8 +4,8 @@ kirbeta is a 10-bit housekeeping ADC macro for IHP SG13G2 with the 1.2 V sg13_lv
 converts a differential input of 0.6 V peak-to-peak at 50 kS/s from a 1.25 MHz clock. Each
 conversion is one sample cycle and 24 decision cycles of a fully differential beta-expansion loop
 built around one unity-gain PMOS follower. The loop's radix (beta, about 1.7) is not trimmed. It is
-estimated once per die from the 24 decisions of one conversion of a known input, which the macro
-streams in test mode, and the host then decodes every word with it.
+estimated from the 24 decisions of one conversion of a known input, which the macro streams in test
+mode, and the host decodes the words with it (see "Tester procedure").
 
 The macro contains the switched-capacitor network, the buffer, a StrongARM comparator, the
 reference multiplexer, the bias with its level servo, and a clock generator that turns the
@@ -17,7 +17,7 @@ synthesisable SystemVerilog placed beside the macro in the digital area.
 | port | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| vinp, vinn | input | differential input, 0.6 V peak-to-peak full scale, 0.25 V common mode |
+| vinp, vinn | input | differential input, 0.6 V peak-to-peak full scale, 0.25 V common mode, each through at most 1 kOhm |
 | vrefp, vrefn | input | references, 1.00 and 0.68 V, each through at most 1 kOhm |
 | vthp, vthn | input | comparator threshold, both tied to vtout |
 | vtout | output | replica of the buffer's output common mode, for the thresholds |
@@ -42,8 +42,12 @@ synthesisable SystemVerilog placed beside the macro in the digital area.
 | first conversion after reset | converted and not shown (valid stays low) |
 | preset | the first eight clocks after reset |
 
-The input is sampled during the sample cycle, so it must be settled at its end. The decisions of a
-conversion are in code[23] (b1) down to code[0] (b24).
+The input is sampled during the sample cycle. In that cycle the source recharges the capacitors on
+the buffer's input node (Ch, Cs and Cf) from the last residue of the conversion before, and the
+input on the pins must be settled by the end of the cycle. With 300 kOhm a side at tt it was not,
+the estimated beta fell, and the DC inputs decoded far outside the 2 LSB limit (whole macro on
+transistors with the extracted core, a run outside CI). The decisions of a conversion are in
+code[23] (b1) down to code[0] (b24).
 
 ## Test-mode stream
 
@@ -83,8 +87,11 @@ slow, 0 C, worst-case passives) and ff_hot (1.32 V, fast, 85 C, best-case passiv
 | start-up after a 10 us ramp | at most 10 us | 14.37 | 14.37 | 19.51 | schematic, extracted core | startup |
 | analog supply power at 50 kS/s | | | 15.01 uW | | schematic, extracted core | power |
 
-The buffer settling, the start-up time and the power miss their limits. `signoff/pending` gives
-the best figures and `doc/failures.md` the attempts.
+The DC figures hold with beta estimated at the supply and temperature of use, as each run
+estimated its own. A beta estimated at 27 C and 1.2 V failed the 2 LSB limit at 85 C and 1.32 V
+(see "One point"). The buffer settling and the start-up time miss their limits, and the total
+power with the controller as transistors is not yet measured. `signoff/pending` gives the best
+figures and `doc/failures.md` the attempts.
 
 ## Power
 
@@ -123,6 +130,11 @@ at another corner, which were not run, pulse rst_n.
 2. Read the 24-bit frame on tdo (b1 first) and solve the decode equation for the beta at which it
    decodes to 0.27 V (`kirbeta.estimate.estimate_beta`).
 3. Store beta for the die.
+
+The DC figures hold with beta estimated at the supply and temperature of use, because beta moves
+with both through the follower's gain. A beta estimated at 27 C and 1.2 V failed the 2 LSB limit on
+DC inputs converted at 85 C and 1.32 V (typical devices, whole macro on transistors with the
+extracted core, a run outside CI).
 
 The one-point procedure takes any input offset into beta. With ten fixed mismatch seeds at tt
 (`doc/mismatch.md`, an earlier design) the offset's sigma was 2.44 mV, and the worst of three DC
