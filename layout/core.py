@@ -503,7 +503,9 @@ def build_side(library, side, placement, slots):
         if kind == "top":
             lx, ly = placement.to_local(cx, cy)
             track = heights_up[net]
-            rect(cell, TOPMETAL2, lx - TOP2_WIRE / 2, track - TOP2_WIRE / 2, lx + TOP2_WIRE / 2, ly)
+            # the wire runs half its width past each TopVia2, 0.55 um round the cut (TV2.d asks 0.5)
+            end = ly + math.copysign(TOP2_WIRE / 2, ly - track)
+            rect(cell, TOPMETAL2, lx - TOP2_WIRE / 2, track - TOP2_WIRE / 2, lx + TOP2_WIRE / 2, end)
             square(cell, TOPVIA2, lx, ly, TOP2_CUT)
             square(cell, METAL[6], lx, track, TOP2_CUT + 1.0)
             square(cell, TOPVIA2, lx, track, TOP2_CUT)

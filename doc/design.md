@@ -333,7 +333,7 @@ tapped to its follower's source. The sense resistors are 20 straight rhigh strip
 
 | cell | size | extracted capacitance per side |
 |---|---|---|
-| kb_sc | 143.4 x 102.3 um | node i 29.9 fF, Cs top 23.8 fF, Cf top 36.1 fF, o 11.8 fF |
+| kb_sc | 143.4 x 102.3 um | node i 29.8 fF, Cs top 23.7 fF, Cf top 36.0 fF, o 11.8 fF |
 | kb_buf | 152.2 x 37.7 um | o 35.8 and 38.5 fF, i 6.0 and 6.2 fF |
 
 The core (kb_buf above kb_sc) is 152.2 x 144.0 um. `signoff run signoff/core.toml` passes DRC,

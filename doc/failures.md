@@ -243,7 +243,7 @@ The first array routed the top plates on long Metal2 to Metal4 tracks between th
 extracted capacitance was 65 to 73 fF on node i and 66 to 84 fF on the moving top plates, with
 7.9 fF between the two sides' node i. Each side now has its own exactly centred group of units,
 top plates strapped on TopMetal1 and leaving the array once on TopMetal2, and the two sides are
-drawn as mirror images: node i is 29.9 fF, the Cs top plate 23.8 fF and the Cf top plate 36.1 fF
+drawn as mirror images: node i is 29.8 fF, the Cs top plate 23.7 fF and the Cf top plate 36.0 fF
 a side, equal between the sides to 0.01 fF. This is still far above the 20 fF planned for node i
 and the moving plates together, about 16 fF of it to substrate on node i and the Cf top plate.
 
