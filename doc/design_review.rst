@@ -213,7 +213,7 @@ item stands in ``signoff/pending``.
      - A second pair on the servo's mirror holds Vb1 at 4.28*Vt - 2.81*vrefn during preset, fitted
        to the settled converter's cycle average at the three corners; the servo's tail is off
        meanwhile. The preset still lands 30 to 80 mV off the running mean and the step at the
-       release of preset overshoots, so ``startup`` misses (14.37, 19.51 and 16.91 us, six recorded
+       release of preset overshoots, so ``startup`` misses (14.56, 16.25 and 16.93 us, six recorded
        attempts). The bench prints the hand-over (vsz - vsv, the step on vsv, Vb1 and node i's
        common mode when preset falls), and ``startfast`` repeats it after a 0.5 us ramp and a
        one-cycle reset (``make startfast``, outside CI).
@@ -228,7 +228,7 @@ item stands in ``signoff/pending``.
        The ``startup`` bench prints the least margin of the pass device and the servo's output
        devices over its last conversion (row vb1_driver_headroom, at least 50 mV). Not fixed: at
        ss_cold the plates settle Vb1 at 0.93 to 0.97 V, which leaves the pass device 0.11 to 0.15 V of
-       Vsd at 1.08 V against a Vdsat of at least 0.095 V, so the row reads -11.6 mV there (12.2 mV at
+       Vsd at 1.08 V against a Vdsat of at least 0.095 V, so the row reads -11.8 mV there (12.2 mV at
        ff_hot, XMs2); open after five recorded attempts (``doc/failures.md``). A 6 pF reservoir cost
        the servo its phase margin and was withdrawn.
      - ``startup`` (``vb1_driver_margin_mv``), ``bufgain`` and ``stab`` (the driver averaged at

@@ -49,14 +49,14 @@ be accurate.
 ## Results
 
 Every figure below comes from the testbench named in its row, in one run of `.ci/run` on a clean
-clone of commit 4d9728c (`signoff run`, schematic blocks with the drawn core kb_sc and kb_buf
+clone of commit 4bdd480 (`signoff run`, schematic blocks with the drawn core kb_sc and kb_buf
 extracted, capacitance only). `signoff/pending` lists every row that is not met or not built.
 
 | row | limit | tt | ss_cold | ff_hot | testbench | status |
 |---|---|---|---|---|---|---|
-| function_tt | at most 2 LSB | 0.37 | | | conv | met |
-| function | at most 2 LSB | 0.37 | 0.94 | 1.09 | conv | met |
-| dc_error | at most 2 LSB | 0.22 | 1.00 | 1.70 | dc | met |
+| function_tt | at most 2 LSB | 0.38 | | | conv | met |
+| function | at most 2 LSB | 0.38 | 0.94 | 1.07 | conv | met |
+| dc_error | at most 2 LSB | 0.19 | 1.01 | 1.66 | dc | met |
 | beta | 1.40 to 1.80 | 1.696 | 1.692 | 1.662 | dc | met |
 | buffer_gain | at least 0.85 V/V | 0.980 | 0.983 | 0.972 | bufgain | met |
 | buffer_settling | at most 0.3 mV | 0.65 | 0.48 | 2.40 | bufsettle | open after three attempts |
@@ -64,14 +64,14 @@ extracted, capacitance only). `signoff/pending` lists every row that is not met 
 | headroom_switch | at most 10 kOhm | 3.66 | 9.34 | 3.16 | switches | met |
 | comparator_offset | 3 sigma at most 25 mV | 13.64 (30 samples) | | | cmp | met |
 | stability | at least 60 deg | 60.6 | 73.2 | 61.5 | stab | met |
-| startup | at most 10 us | 14.37 | 19.51 | 16.91 | startup | open after six attempts |
-| power | at most 20 uW | analog alone 15.01 | | | power | open: no total_uw yet |
+| startup | at most 10 us | 14.56 | 16.25 | 16.93 | startup | open after six attempts |
+| power | at most 20 uW | analog alone 15.00 | | | power | open: no total_uw yet |
 | sndr, model_beta | | | | | model | not built |
 | logic and flow rows | | | | | ctrl, flow | not built |
-| vb1_driver_headroom (project's own) | at least 50 mV | 52.2 | -11.6 | 12.2 | startup | open after five attempts |
+| vb1_driver_headroom (project's own) | at least 50 mV | 52.1 | -11.8 | 12.2 | startup | open after five attempts |
 
 The drawn core passes `signoff run signoff/core.toml`: DRC and LVS clean, and the buffer's gain
-extracted is 0.981, 0.983 and 0.975 at tt, ss_cold and ff_hot. The comparator's offset is the mean
+extracted is 0.980, 0.983 and 0.973 at tt, ss_cold and ff_hot. The comparator's offset is the mean
 plus three sigma of 30 fixed-seed mismatch samples at tt. The stability figure is the least margin
 of three loops: the common-mode feedback, the level servo (through an averaged model of the
 capacitor network) and the preset loop. The DC and conversion errors are decoded with one set of
@@ -112,10 +112,11 @@ to the specification, and `signoff run signoff/core.toml` checks the drawn core 
 extraction and its own row). Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that every failure is on the pending list. `.ci/run` builds everything, runs the tests, runs
 `signoff run` on each configuration, prints `signoff/pending` and the run's wall and CPU time. On
-the 8-core machine of the last run it took 65 minutes of wall time and 375 core-minutes of CPU
-(commit 4d9728c; 59 minutes and 325 core-minutes on commit ed5742d), with `dc` and `conv` at 41 to 45 and 52 to 55 minutes a corner, where an earlier,
-faster machine had run the same benches in 98 core-minutes; a 2-core machine of the slower kind
-would not finish within two hours.
+the 8-core machine of the last run it took 22 minutes of wall time and 135 core-minutes of CPU
+(commit 4bdd480), with `dc` and `conv` at 15 to 16 and 18 minutes a corner. A slower machine took
+65 minutes and 375 core-minutes on commit 4d9728c, with `dc` and `conv` at 41 to 45 and 52 to 55
+minutes a corner, and an earlier, faster one had run the same benches in 98 core-minutes; a 2-core
+machine of the slower kind would not finish within two hours.
 
 Other targets: `make layout` draws the core into `build/layout/`, `make gmid` writes gm/ID tables
 to `build/gmid/`, `make loopfit` fits the decoder's loop constants from a run of the whole converter

@@ -67,25 +67,25 @@ with D and K from the capacitor model in `kirbeta/loop.py` and the loop constant
 
 ## Performance
 
-The figures below come from `signoff run signoff/kirbeta.toml` in the `.ci/run` of commit 4d9728c
+The figures below come from `signoff run signoff/kirbeta.toml` in the `.ci/run` of commit 4bdd480
 (schematic blocks with the drawn core, kb_sc and kb_buf, extracted with capacitance only), unless a
 row names another run. Min and max are over the three corners tt (1.2 V, 27 C), ss_cold (1.08 V,
 slow, 0 C, worst-case passives) and ff_hot (1.32 V, fast, 85 C, best-case passives).
 
 | parameter | limit | min | typ (tt) | max | view | bench |
 |---|---|---|---|---|---|---|
-| error of three DC inputs after beta estimation | at most 2 LSB | 0.22 | 0.22 | 1.70 | schematic, extracted core | dc |
-| error of back-to-back conversions | at most 2 LSB | 0.37 | 0.37 | 1.09 | schematic, extracted core | conv |
+| error of three DC inputs after beta estimation | at most 2 LSB | 0.19 | 0.19 | 1.66 | schematic, extracted core | dc |
+| error of back-to-back conversions | at most 2 LSB | 0.38 | 0.38 | 1.07 | schematic, extracted core | conv |
 | estimated beta | 1.40 to 1.80 | 1.662 | 1.696 | 1.696 | schematic, extracted core | dc |
 | buffer gain, least over the residue range | at least 0.85 | 0.972 | 0.980 | 0.983 | schematic bias, extracted buffer | bufgain |
-| buffer gain, core alone | at least 0.85 | 0.975 | 0.981 | 0.983 | extracted core | signoff/core.toml |
+| buffer gain, core alone | at least 0.85 | 0.973 | 0.980 | 0.983 | extracted core | signoff/core.toml |
 | buffer settling, 400 ns after phi2 | at most 0.3 mV | 0.48 | 0.65 | 2.40 | schematic, extracted core | bufsettle |
 | buffer headroom, least Vds - Vdsat | at least 50 mV | 53.4 | 80.2 | 80.2 | schematic bias, extracted buffer | bufgain |
 | switch on-resistance, largest | at most 10 kOhm | 3.16 | 3.66 | 9.34 | extracted core | switches |
 | common-mode loops, least phase margin | at least 60 deg | 60.6 | 60.6 | 73.2 | schematic, extracted buffer | stab |
 | comparator offset, 3 sigma of 30 samples | at most 25 mV | | 13.64 | | schematic | cmp |
-| start-up after a 10 us ramp | at most 10 us | 14.37 | 14.37 | 19.51 | schematic, extracted core | startup |
-| analog supply power at 50 kS/s | | | 15.01 uW | | schematic, extracted core | power |
+| start-up after a 10 us ramp | at most 10 us | 14.56 | 14.56 | 16.93 | schematic, extracted core | startup |
+| analog supply power at 50 kS/s | | | 15.00 uW | | schematic, extracted core | power |
 
 The DC figures hold with beta estimated at the supply and temperature of use, as each run
 estimated its own. A beta estimated at 27 C and 1.2 V failed the 2 LSB limit at 85 C and 1.32 V
@@ -97,7 +97,7 @@ figures and `doc/failures.md` the attempts.
 
 | part | tt | view |
 |---|---|---|
-| analog blocks | 15.01 uW | schematic, extracted core (power, CI run on 4d9728c) |
+| analog blocks | 15.00 uW | schematic, extracted core (power, CI run on 4bdd480) |
 
 The analog current is set by the 1 uA bias: the NMOS mirror and its PMOS unit diode, two followers
 of about 3.2 uA each, the replica follower, the level servo and the Vb1 driver, the comparator's
@@ -166,7 +166,7 @@ The estimator refuses a frame rather than return a wrong beta:
 ![DC error over the input range](dc_error.png)
 
 The error of the seven DC and back-to-back inputs of the `dc` and `conv` benches at each corner,
-each decoded with its own run's beta (CI run on 4d9728c, schematic with the extracted core;
+each decoded with its own run's beta (CI run on 4bdd480, schematic with the extracted core;
 `python3 tools/plots.py RUNS`).
 
 ![Layout of the core](core_layout.png)

@@ -337,7 +337,7 @@ tapped to its follower's source. The sense resistors are 20 straight rhigh strip
 | kb_buf | 152.2 x 37.7 um | o 35.8 and 38.5 fF, i 6.0 and 6.2 fF |
 
 The core (kb_buf above kb_sc) is 152.2 x 144.0 um. `signoff run signoff/core.toml` passes DRC,
-LVS, extraction (capacitance only) and the core's own gain row (0.981, 0.983 and 0.975 at tt,
+LVS, extraction (capacitance only) and the core's own gain row (0.980, 0.983 and 0.973 at tt,
 ss_cold and ff_hot, extracted). The parasitics on node i and the moving plates are about three
 times the 20 fF planned, and kb_buf's two outputs differ by 2.7 fF. `doc/core_layout.png` is the
 picture that `layout/core.py --picture` writes.
