@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work started, and a second review of the plan added three cases
 (C1 to C3). The first release was reviewed in turn (R13 to R21), and so was the drawn core (R22 to
-R26), then the datasheet (R27). Each finding is kept below with its failing case, its severity, the
+R26), then the datasheet (R27) and the drawn core's vias (R28). Each finding is kept below with its failing case, its severity, the
 fix, and the testbench or run that covers it. Where the fix is not complete, the row says so and the
 item stands in ``signoff/pending``.
 
@@ -257,3 +257,8 @@ item stands in ``signoff/pending``.
      - wrong codes in use
      - The datasheet states both conditions.
      - Whole-macro runs outside CI.
+   * - R28
+     - Ten TopVia2 cuts of kb_sc's top-plate exits lay half outside TopMetal2.
+     - breaks TV2.d
+     - TopMetal2 runs 0.55 um past each cut.
+     - None in CI: the kit's TV2.d misses it. One script run outside the project.

@@ -547,3 +547,10 @@ and a margin of zero, while the same cut with the driver gated by ph_s alone rea
 design in the tree uses that NAND with a 0.5/4 um mirror and reads 74.1 to 74.2 degrees at
 ss_cold in every run since.
 The cause of the one reading was not traced.
+
+## TopVia2 half outside TopMetal2
+
+Each top-plate exit of kb_sc ended its TopMetal2 wire at the centre of its unit, where its TopVia2
+sits, so half of each of the ten cuts lay outside TopMetal2 (TV2.d). The kit's TV2.d check in
+`signoff run signoff/core.toml` measures only the cut edges inside TopMetal2 and passed it. The
+wire now runs half its width past the cut, 0.55 um round it; the top plates are 0.1 fF lower.
